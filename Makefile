@@ -1,0 +1,43 @@
+# pumreg, a 1.8 V, 5 mA LDO on sky130
+
+SIGNOFF ?= signoff
+CONFIG := signoff/pumreg.toml
+CORNER ?= tt_2v8_27C
+BENCHES := function loadstep loadstep_nosre psrr stb driver_stb iq accuracy dropout startup
+GENERATED := spice/pumreg_cout.spice spice/generated/pumreg_nosre.spice
+
+.PHONY: typ corners test unit generated regenerate clean
+
+# every bench at one corner; missed rows are printed, and only a bench that could not run fails
+typ: generated
+	@mkdir -p build/typ
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) > build/typ/sim.log 2>&1; \
+		grep -v '^Not a sign-off' build/typ/sim.log; \
+		if grep -q '; see ' build/typ/sim.log; then echo "typ: a bench could not run, see above"; exit 1; fi
+
+# the whole sign-off: every bench at every corner, with mismatch
+corners: generated
+	$(SIGNOFF) run $(CONFIG)
+
+# what CI runs
+test: unit corners
+
+unit:
+	python3 -m pytest -q tests
+
+# generated netlists are built here and compared with the committed ones by the sign-off
+generated: build/generated/pumreg_cout.spice build/generated/pumreg_nosre.spice
+
+build/generated/pumreg_cout.spice: scripts/make_cout.py
+	python3 scripts/make_cout.py $@
+
+build/generated/pumreg_nosre.spice: scripts/make_nosre.py spice/pumreg.spice spice/pumreg_driver.spice
+	python3 scripts/make_nosre.py $@
+
+# refresh the committed copies after a change to a generator or its sources
+regenerate: generated
+	cp build/generated/pumreg_cout.spice spice/pumreg_cout.spice
+	cp build/generated/pumreg_nosre.spice spice/generated/pumreg_nosre.spice
+
+clean:
+	rm -rf build

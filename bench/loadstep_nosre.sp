@@ -1,0 +1,13 @@
+pumreg load step without the slew-rate enhancement, for the datasheet
+.include ../spice/generated/pumreg_nosre.spice
+
+* supply through 1 Ohm, reference through 10 kOhm
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+vreference reference 0 1.2
+rreference reference vref 10k
+
+xdut vin 0 vref vout pumreg_nosre
+
+.include loadstep.inc
+.end

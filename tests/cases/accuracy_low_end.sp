@@ -1,0 +1,8 @@
+output error largest at 2.2 V input: vout = 2.4 - 0.2 vin - 10 Ohm x iload, worst 8.86 % at 2.2 V and 0.05 mA
+vsupply vin 0 2.8
+eideal ideal 0 vin 0 -0.2
+vshift shifted ideal 2.4
+rsource shifted vout 10
+iload vout 0 50u
+.include ../../bench/accuracy.inc
+.end

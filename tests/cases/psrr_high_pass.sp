@@ -1,0 +1,7 @@
+supply rejection of a high pass at 100 kHz: 20.04 dB at 10 kHz, 0.043 dB at 1 MHz
+vsupply vin 0 dc 2.8 ac 1
+cseries vin vout 1.59155n
+rshunt vout bias 1k
+vbias bias 0 1.8
+.include ../../bench/psrr.inc
+.end

@@ -1,0 +1,6 @@
+supply rejection of a divider whose output sits at 0.28 V, which must give no figure
+vsupply vin 0 dc 2.8 ac 1
+rtop vin vout 9k
+rbottom vout 0 1k
+.include ../../bench/psrr.inc
+.end

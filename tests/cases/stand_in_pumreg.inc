@@ -1,0 +1,22 @@
+* stand-in for pumreg with the hierarchy, node and device names that the measures read
+* (level-1 devices with round numbers, for measure tests only)
+
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
+msky130_fd_pr__nfet_g5v0d10v5 d g s b stand_in_n w=10u l=1u
+.model stand_in_n nmos level=1 vto=0.5 kp=100u
+.ends
+
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b
+msky130_fd_pr__pfet_g5v0d10v5 d g s b stand_in_p w=10u l=1u
+.model stand_in_p pmos level=1 vto=-0.5 kp=100u
+.ends
+
+* the drive devices: Mp from vin to the gate, Mn from the gate to ground, their gates driven from outside
+.subckt stand_in_driver vin vss gate n1 n2
+xmp gate n1 vin vin sky130_fd_pr__pfet_g5v0d10v5
+xmn gate n2 vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends
+
+.subckt stand_in_loop vin vss gate n1 n2
+xdriver vin vss gate n1 n2 stand_in_driver
+.ends

@@ -1,0 +1,58 @@
+"""Known-answer tests of the measurements in bench/*.inc, on decks of ideal elements in tests/cases."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck):
+    done = subprocess.run(["ngspice", "-b", deck], cwd=CASES, capture_output=True, text=True, timeout=120)
+    return {name: float(value) for name, value in VALUE.findall(done.stdout)}, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("deck, figures", [
+    ("tian_two_pole.sp", {"pm_deg": 65.656, "ugf_hz": 455089, "dc_gain_db": 53.979}),
+    ("function_light_worse.sp", {"vout_err_pct": 2.0}),
+    ("function_heavy_worse.sp", {"vout_err_pct": 3.0}),
+    ("function_oscillating.sp", {"vout_err_pct": 2.7778}),
+    ("loadstep_dip_worse.sp", {"excursion_mv": 150, "recovery_us": 0.878}),
+    ("loadstep_overshoot_worse.sp", {"excursion_mv": 170, "recovery_us": 1.825}),
+    ("psrr_resistive.sp", {"psrr_10k_db": 20.0, "psrr_1m_db": 20.0}),
+    ("psrr_high_pass.sp", {"psrr_10k_db": 20.043, "psrr_1m_db": 0.0432}),
+    ("accuracy_low_end.sp", {"err_pct": 8.8611}),
+    ("accuracy_high_end.sp", {"err_pct": 22.222}),
+    ("dropout_slope.sp", {"shift_mv": 20.0}),
+    ("startup_overshoot.sp", {"settle_us": 26.4, "vout_peak_v": 1.95}),
+    ("startup_late_dip.sp", {"settle_us": 41.46, "vout_peak_v": 1.8}),
+    ("iq_mp_larger.sp", {"ground_ua": 33.0, "mp_rest_ua": 5.0, "mn_rest_ua": 2.0, "sre_rest_ua": 5.0}),
+    ("iq_mn_larger.sp", {"ground_ua": 30.0, "mp_rest_ua": 2.0, "mn_rest_ua": 5.0, "sre_rest_ua": 5.0}),
+    ("sre_delays_known.sp", {"sre_n_on_ns": 24.27, "sre_n_off_ns": 35.73, "sre_p_on_ns": 54.27, "sre_p_off_ns": 75.73}),
+    ("sre_delays_mn_silent.sp", {"sre_n_on_ns": 1e9, "sre_p_on_ns": 54.27}),
+])
+def test_known_answer(deck, figures):
+    values, log = run(deck)
+    for name, expected in figures.items():
+        assert name in values, f"{deck} printed no {name}:\n{log[-2000:]}"
+        assert values[name] == pytest.approx(expected, rel=0.01), f"{deck}: {name}"
+
+
+@pytest.mark.parametrize("deck, name", [
+    ("tian_probe_reversed.sp", "pm_deg"),
+    ("tian_missing_node.sp", "pm_deg"),
+    ("function_missing_output.sp", "vout_err_pct"),
+    ("loadstep_missing_output.sp", "excursion_mv"),
+    ("psrr_missing_input.sp", "psrr_10k_db"),
+    ("psrr_unregulated.sp", "psrr_10k_db"),
+    ("loadstep_unregulated.sp", "excursion_mv"),
+    ("dropout_unregulated.sp", "shift_mv"),
+    ("iq_unregulated.sp", "sre_rest_ua"),
+])
+def test_garbled_input_gives_no_figure(deck, name):
+    values, log = run(deck)
+    assert name not in values, f"{deck} printed {name} = {values.get(name)} from a broken input"
+    assert re.search(r"(?i)error", log)
