@@ -11,7 +11,12 @@ rreference reference vref 10k
 iload vout 0 {iload}
 
 * gate on the return side, the driver's feedback pin on the forward side
-xdut vin 0 vref vout ea_out ea_out loop_back loop_forward pumreg_loop
+xdut vin 0 vref vout ea_out driver_in loop_back loop_forward pumreg_loop
+
+* The main loop would null the gate at low frequency and hide the driver's own loop, so it
+* stays closed for the operating point only: 1 GH in series, and 1 F holding the driver input.
+lmain ea_out driver_in 1g
+cmain driver_in 0 1
 vprobe loop_forward loop_back dc 0 ac 0
 iprobe 0 loop_back dc 0 ac 0
 

@@ -14,4 +14,9 @@ xdut vin 0 vref vout pumreg
 
 .include loadstep.inc
 .include sre_delays.inc
+
+* waveforms for the datasheet plot, in the run folder
+.control
+wrdata waveforms.txt v(vout) v(xdut.gate) v(xdut.ea_out)
+.endc
 .end

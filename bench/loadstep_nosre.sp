@@ -10,4 +10,9 @@ rreference reference vref 10k
 xdut vin 0 vref vout pumreg_nosre
 
 .include loadstep.inc
+
+* waveforms for the datasheet plot, in the run folder
+.control
+wrdata waveforms.txt v(vout) v(xdut.gate) v(xdut.ea_out)
+.endc
 .end

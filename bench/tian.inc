@@ -22,7 +22,10 @@ let loop_phase = 180/pi*cph(loop_gain)
 settype decibel loop_db
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
-let pm_deg = 180 + phase_at_ugf
+* cph can start a turn high where nested loops flip the low-frequency sign, so a phase
+* above zero is brought down by whole turns; a lag beyond a turn is left as it is
+let phase_lag = phase_at_ugf - 360*((phase_at_ugf gt 0) + (phase_at_ugf gt 360))
+let pm_deg = 180 + phase_lag
 let dc_gain_db = loop_db[0]
 if abs(op1.level - 1.8) gt 0.054
   echo "Error: the output is not regulated near 1.8 V, so the figures are void"

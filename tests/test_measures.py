@@ -17,6 +17,7 @@ def run(deck):
 
 @pytest.mark.parametrize("deck, figures", [
     ("tian_two_pole.sp", {"pm_deg": 65.656, "ugf_hz": 455089, "dc_gain_db": 53.979}),
+    ("tian_positive_feedback.sp", {"pm_deg": -114.344, "ugf_hz": 455089}),
     ("function_light_worse.sp", {"vout_err_pct": 2.0}),
     ("function_heavy_worse.sp", {"vout_err_pct": 3.0}),
     ("function_oscillating.sp", {"vout_err_pct": 2.7778}),

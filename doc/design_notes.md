@@ -1,0 +1,106 @@
+# pumreg design notes
+
+These notes follow the first cut of the regulator at the typical corner (tt_2v8_27C, schematic).
+Each block has its sizing reasons beside its devices in spice/; here we keep what a netlist
+can't say: how the numbers were reached, and every design failure met on the way with its
+cause and fix. Figures quote the run that made them.
+
+## Loop and compensation
+
+The loop runs vout, divider (fb = vout / 1.5), EA, ea_out, driver (gate = ea_out + 0.5 V),
+pass device, vout. The pass device's transconductance spans 1.0 mS at 0.05 mA to 62 mS at 5 mA
+(DC sweep of pumreg_pass at tt, vout held at 1.8 V), so with 500 pF on the output the output
+pole moves from 0.3 MHz to 20 MHz with load.
+
+Cc (5.5 pF) runs from vout to `comp`, the source of the EA's output-side NMOS cascode, not to
+ea_out. Its current reaches ea_out through that cascode, which makes the compensation current
+a current gain rather than a capacitive divider, and leaves ea_out with capacitance to vin
+only, so that ea_out, and the gate with it, follow the supply. ea_out carries 16 pF to vin
+behind 11 kOhm: the capacitor damps the minor loop through Cc, the driver and the pass device,
+and the resistor gives back the phase that it costs at light load.
+
+The values came from a grid of 27 runs (Cc 4.5, 5.6 and 7 pF; 8, 12 and 16 pF; 8, 11 and
+15 kOhm) of stb and psrr at typical with ideal capacitors and the driver's SRE part removed.
+The corners of that grid trade light-load against heavy-load margin through the resistor:
+
+| Cc | C to vin | R | PM 0.05 / 0.5 / 5 mA (deg) | PSRR 10 kHz / 1 MHz (dB) |
+|---|---|---|---|---|
+| 5.6 pF | 16 pF | 8 kOhm | 46 / 53 / 54 | 52.6 / 15.4 |
+| 5.6 pF | 16 pF | 11 kOhm | 50 / 59 / 50 | 52.6 / 16.8 |
+| 5.6 pF | 16 pF | 15 kOhm | 54 / 63 / 43 | 52.7 / 18.3 |
+| 5.6 pF | 8 pF | 11 kOhm | 44 / 36 / 42 | 55.3 / 25.1 |
+
+With the kit's MIM capacitors and resistor in place, `signoff sim signoff/pumreg.toml stb
+--corner tt_2v8_27C` gave 50.1, 57.8 and 50.7 degrees at 0.05, 0.5 and 5 mA.
+
+## Design failures
+
+### Plain Miller compensation can't hold the load step or the supply rejection
+
+The plan had Cc from vout straight to ea_out. A behavioural driver of 200 uA around the real
+pass device gave a 258 mV load-step excursion, because ea_out can't follow the output's fall
+with a gain above one, and the gate must fall about 0.27 V for 5 mA. With the real blocks the
+same compensation gave 25.2 dB at 10 kHz and 0.5 dB at 1 MHz of supply rejection, since Cc holds
+ea_out and the gate to the quiet output. Moving Cc to the cascode source raised rejection to
+about 52 dB and 17 dB (no-SRE driver, typical).
+
+### Cc to the cascode source alone oscillates
+
+With nothing on ea_out but the driver's input, the minor loop through Cc is close to a double
+integrator above gmc / Cc (about 0.6 MHz), and the phase margin read by stb was negative at all
+three loads. The 16 pF and 11 kOhm from ea_out to vin fixed it, as above.
+
+### The EA's output cascode starved in a load step
+
+In the load step Cc draws about 56 uA from comp. The first-cut cascode (two w=4 l=2 devices)
+could not carry it, comp fell below ground, and the sink's junctions took the current instead
+of ea_out. The cascodes on both sides are now two w=20 l=1 devices.
+
+### Soft start collapsed the regulator in a load step
+
+The driver's first soft start held Mn off and cut the load-scaled tail whenever fb was below
+about 0.75 vref. A load step from 0.05 to 5 mA took the output below 1.35 V, the soft start
+engaged, the driver lost its drive and the output swung from -2.5 V to 2.8 V (loadstep at
+typical, 4.3 V excursion).
+
+### No DC operating point at 5 mA
+
+With the SRE and the soft start in, ngspice's operating point at 5 mA failed through gmin and
+source stepping, and the accuracy sweep fell back on a transient operating point at every
+point. With the SRE part removed and the soft-start gating tied off, it converged.
+
+### Error amplifier
+
+- Gain at out = 0.45 V was only 53.6 dB with a 0.5 uA tail and w=2 l=1 cascodes, which had lost
+  their output resistance with 0.25 V across them. The tail went to 1 uA and the cascodes to
+  w=4 l=2 (62 to 64 dB); the later move to w=20 l=1 is above.
+- Offset sigma was 5.2 mV because the fold devices carry more current than the pair. A larger
+  mirror (w=8 l=8) and sinks of two stacked units brought it to 3.4 mV (30 samples at typical).
+
+### Bias generator
+
+- Load units ran 9 % below the core current, because the diode sits at 0.92 V and cascoded
+  units at 0.3 V. The ratio K was trimmed so that a cascoded unit carries 0.5 uA.
+- Single-unit reference diodes gave about 7 % sigma in the unit current. Composite diodes of
+  four units, two by two, gave about 4 %.
+- No always-on start-up device stays under 10 nA at ff and 3.3 V, so the start-up is a one-shot
+  held by a 100 fF MIM. It does not restart a core that stops while vin stays up, which is
+  listed as open.
+- g5v0d10v5 models end at l = 20 um, so longer devices are stacks.
+
+### Driver
+
+- The 1 uA down-shift current, drawn from out, forced the pull-up to carry 1 uA more than the
+  pull-down and ate the SRE threshold margin. Two pb units now feed it back into out.
+- Gm at 5 mA was 0.85 mS, short of 1.5 mS. A wider input pair gave only 10 to 20 %, so the
+  output mirrors went from 1:2 to 1:3.
+- At 0.05 mA Mn hardly fires and Mp turns off 85 ns late, so the gate overshoots on rising
+  edges.
+
+### Measurements
+
+- Tian's combination divides by the forward side's current, which is zero where the broken
+  node drives only a gate. The loop gain is now written multiplied through by that current.
+- A regulator that is off gives small load steps and no dropout shift, so those benches would
+  pass a dead circuit. loadstep, psrr, stb, iq and dropout now print an Error line and no
+  figure when the output is not within 3 % of 1.8 V.
