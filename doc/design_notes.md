@@ -94,8 +94,47 @@ point. With the SRE part removed and the soft-start gating tied off, it converge
   pull-down and ate the SRE threshold margin. Two pb units now feed it back into out.
 - Gm at 5 mA was 0.85 mS, short of 1.5 mS. A wider input pair gave only 10 to 20 %, so the
   output mirrors went from 1:2 to 1:3.
-- At 0.05 mA Mn hardly fires and Mp turns off 85 ns late, so the gate overshoots on rising
-  edges.
+- In the first cut Mn hardly fired at 0.05 mA. I4 took its load-scaled share straight from the
+  sense diode, which follows the gate at once, while I3 came through the slower tail, Ma1, Md1
+  and Md3 path, so I4 outran I3 as the gate fell. Each detector now compares a copy of Ma1
+  with a copy of Ma2 (n1: I1 = 2 Ma1 against I2 = 1.5 Ma2; n2: I3 = 1.5 Ma1 against
+  I4 = 2 Ma2), so the 4:3 threshold is a ratio of the active loads at every load.
+- Mp turned off 85 ns late at 0.05 mA, because n1 swung to ground and a sub-microampere excess
+  had to recharge it. n1 and n2 now sit on diode clamps (Mcp, Mcn) that Mp and Mn mirror 24:1,
+  so the detector nodes swing about 1 V and Mp and Mn stop within a few ns.
+- The first soft start re-armed on every dip (above). It is now a one-shot latch, set when fb
+  first passes about 0.75 vref, with a MIM from busy to vin so it powers up unset. A first
+  latch still drew 1 uA backwards through the comparator; the comparator's supply is now cut
+  once the latch is set.
+- The first series limits on I2 and I3 (6 units) degenerated the mirrors by 30 mV at rest; they
+  are 12 units now.
+- The operating point at 5 mA converges with the clamped detectors and the new soft start.
+  Which of the two changes fixed it was not isolated.
+
+## Sizing Mp and Mn
+
+We worked equations (2) to (8) of Lee, Mok and Leung (Section III-B and III-C) with this design's
+numbers: gate load C_L of about 12 pF (pass device and sense copy with vout held), a slew of
+7.5 V/us (0.3 V in 40 ns), V_OL = 1.7 V and V_OH = 2.0 V at 0.05 mA, VDD = 2.8 V, overdrives
+near 0.1 V, un-extracted Cp1 and Cp2 of about 40 fF, and b gm delta-V of about 1 uA at 0.05 mA
+(the excess current that the detector has to move n1 or n2 with). The mobilities came from DC
+sweeps of the kit's devices and are rough (120 and 40 uA/V2).
+
+| | Mp | Mn |
+|---|---|---|
+| Floor, equations (5), (6) | W/L 1.6 | W/L 0.4 |
+| Ceiling, equation (7) | W/L 0.2 | not worked |
+| Response time, equations (2), (3), with the floor sizes | about 60 ns | similar |
+
+The window for Mp is empty at light load: a device big enough for the slew loads n1 so much that
+the detector's 1 uA excess can't turn it on within 10 % of the slewing period. That is what the
+first cut showed (67 ns to slew the gate down, late turn-off). So we left the paper's direct
+drive and made Mp and Mn mirrors of clamped diodes on n1 and n2: the detector nodes now see only
+the small diodes (Mcp w=1 l=1, Mcn w=0.5 l=1), and the drive devices (Mp w=12 l=0.5,
+Mn w=6 l=0.5) deliver 24 times the excess current, up to about 150 uA with the 6 uA limits.
+With vout held at 1.8 V and the driver input stepped down 0.3 V in 10 ns at the 0.05 mA point
+(typical), n2 crossed 0.7 V after 45 ns, Mn peaked at 146 uA, and the gate reached 1.66 V at
+70 ns, against 1.83 V at 90 ns with the SRE cut out.
 
 ### Measurements
 
