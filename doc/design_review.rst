@@ -1,11 +1,10 @@
 pumreg design review
 ====================
 
-The plan was read by reviewers who had only the specification and the plan, and who worked
-concrete cases through it by hand. Their findings R1 to R12 were fixed in the plan before the
-first circuit. A second reading of the plan gave S1 to S3, which we checked by simulation once
-the blocks existed. The status column says what has been run so far; "typical" means the
-tt_2v8_27C corner on the schematic.
+The first plan was checked against the specification case by case, by hand calculation, and
+its findings R1 to R12 were fixed in the plan before the first circuit. A second check of the
+plan gave S1 to S3, which we simulated once the blocks existed. The status column says what has
+been run so far; "typical" means the tt_2v8_27C corner on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,37 @@ microamperes while the driver's input pair is out of balance.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (nothing is drawn or extracted yet), from two runs of the
+design at commit 8d1e664: `make typ` (`signoff sim` of every bench at tt_2v8_27C) for the
+typical column, and `signoff run signoff/pumreg.toml` (four corners, 30 mismatch samples
+where a row has them) for the worst case. The specification marks several rows "extracted";
+those are met or missed here on the schematic only.
+
+| Row | Limit | Typical | Worst over corners | Status |
+|---|---|---|---|---|
+| Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.002 % | 0.47 % (ss_2v2_0C) | met |
+| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 997 mV | 1489 mV (ff_3v3_0C) | missed |
+| Same load step without the SRE (datasheet) | none | 997 mV | 1347 mV | measured |
+| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 51.4 dB | 44.3 dB (ss_2v2_70C) | met |
+| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 19.6 dB | 19.0 dB (ff_3v3_0C) | met |
+| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 49.3 / 58.8 / 51.5 deg | 47.5 deg (ff_3v3_0C, 0.05 mA) | met |
+| Driver loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 69.9 / 65.1 / 54.1 deg | 54.1 deg (tt_2v8_27C, 5 mA) | met |
+| Ground current at 0.05 mA | at most 40 uA | 25.4 uA | (typical only) | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | 0.63 % | 2.50 % (ff_3v3_0C) | met |
+| Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.02 mV | 0.07 mV (ss_2v2_70C) | met |
+| Start-up settling from a 10 us ramp | at most 50 us | 39.2 us | 57.4 us (ss_2v2_0C) | missed |
+| Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.80 V | met |
+| SRE rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | 1e-5 uA | 1e-5 uA | met |
+| Recovery to 1 % after the step (stretch) | at most 2 us | 20 us | 20 us | missed |
+| Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.6 dB | 19.0 dB | missed |
+| Model against transistors | at most 20 % | | | no model yet |
+
+In the load step the SRE fires (Mn turns on 95 ns after the rising load edge at typical), but
+the error amplifier's own 1 uA limits both edges, so the SRE's effect does not show in the
+excursion yet. doc/loadstep.png has both waveforms, and doc/design_notes.md the analysis and the
+attempts so far.
+
+![Load step with and without the SRE](doc/loadstep.png)
 
 ## Ports
 

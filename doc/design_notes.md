@@ -33,6 +33,27 @@ The corners of that grid trade light-load against heavy-load margin through the 
 With the kit's MIM capacitors and resistor in place, `signoff sim signoff/pumreg.toml stb
 --corner tt_2v8_27C` gave 50.1, 57.8 and 50.7 degrees at 0.05, 0.5 and 5 mA.
 
+## Load-step attempts
+
+The load step (0.05 to 5 mA and back, 100 ns edges, at most 180 mV) is not met. Each attempt
+below is a run at typical on the schematic unless it says otherwise.
+
+| Attempt | Excursion | What limited it |
+|---|---|---|
+| 1. Plain Miller Cc (5.6 pF) to ea_out, first-cut driver | 444 mV | ea_out follows vout with a gain of one, and Mn did not fire at 0.05 mA |
+| 1a. Plain Miller, behavioural 200 uA driver | 258 mV | the gain of one alone (the case of S1) |
+| 2. Cc to the cascode source, 16 pF and 11 kOhm to vin, second-cut driver | 997 mV | after the first 100 ns the EA's 1 uA must slew the 16 pF, and on release Cc cuts the cascode off, so vout runs up to vin |
+| 2a. As 2 with the SRE cut out (loadstep_nosre) | 997 mV | the same; the SRE fires (Mn on 95 ns after the edge) but the EA limits |
+| 3. As 2 with dead-zone boosters from vout to ea_out (scratch, ideal biases) | 422 to 640 mV | idle current against dead zone: 100 nA of idle needs about 150 mV of vout before the booster gives tens of microamperes |
+| 3a. Damping capacitor cut to 1.8 pF, ideal driver | 423 mV | the minor loop loses its margin at 5 mA |
+
+Figure doc/loadstep.png (signoff sim loadstep loadstep_nosre at tt_2v8_27C) shows attempt 2:
+the gate falls within 100 ns of the load edge and rings while the EA stalls, and on release the
+output rises to the supply while ea_out creeps up. The way forward is on the EA side: an output
+that can source and sink far more than its 1 uA tail while its input is out of balance, and a
+path that pulls ea_out up when comp rises. Those change the EA and the compensation, so they
+go through the design review first.
+
 ## Design failures
 
 ### Plain Miller compensation can't hold the load step or the supply rejection
