@@ -21,7 +21,8 @@ been run so far; "typical" means the tt_2v8_27C corner on the schematic.
      - blocks dropout
      - One PMOS input pair in the driver, with the gate fed back through a 0.5 V
        down-shift (res_high_po at 1 uA, bypassed by a MIM capacitor).
-     - dropout and driver_phase_margin at every corner. Built; run at typical only.
+     - dropout and driver_phase_margin at every corner. Met at all four corners (0.07 mV and
+       54 degrees at worst).
    * - R2
      - Cc closes a minor loop through the driver and the pass device near
        gm_pass / C_out. A fixed 10 uA driver puts its pole inside it.
@@ -29,65 +30,68 @@ been run so far; "typical" means the tt_2v8_27C corner on the schematic.
      - Driver tail and SRE references scale with a 1/100 sense copy of the pass current.
        The minor loop now runs through the EA's cascode (S1, S2) and is damped by
        16 pF behind 11 kOhm from ea_out to vin.
-     - phase_margin at 0.05, 0.5 and 5 mA, function's settled windows. Built.
+     - phase_margin at 0.05, 0.5 and 5 mA, function's settled windows. Met at all four corners
+       (47.5 degrees at worst, ff_3v3_0C at 0.05 mA).
    * - R3
      - A loop breaker at fb leaves the minor loop closed and reads a false margin.
      - bench passes a broken circuit
      - stb breaks the loop at the driver input, where both loops pass. driver_stb breaks
        the driver's own loop at its feedback pin (outsense), which the top level ties to
        the gate.
-     - stb and driver_stb decks. Built.
+     - stb and driver_stb decks. Built; driver_stb holds the main loop open above DC.
    * - R4
      - At 0.05 mA the output pole is 0.37 to 0.49 MHz, so a 0.3 to 1 MHz crossover
        leaves too little margin.
      - blocks phase_margin
      - gm_ea of about 10 uS against 5.5 pF of Cc. stb prints ugf_hz.
-     - phase_margin. Built.
+     - phase_margin. Met; stb prints 0.19 MHz at 0.05 mA, where the main loop crosses.
    * - R5
      - Single-ended conversion in a ground-referenced NMOS mirror leaves the gate
        unable to follow vin.
      - blocks psrr_10k
      - Cascoded PMOS mirror at the top of the EA, cascoded NMOS sinks below.
-     - psrr_10k at every corner. Built.
+     - psrr_10k at every corner. Met (44.3 dB at worst, ss_2v2_70C).
    * - R6
      - At 5 mA and 1 MHz the pass device's Cgd pulls the gate toward vout.
      - blocks psrr_1m
      - Load-scaled driver transconductance, no capacitor from gate to vin.
-     - psrr_1m and psrr_1m_stretch. Built.
+     - psrr_1m met (19.0 dB at worst); psrr_1m_stretch missed at every corner (19.0 to 21.9 dB).
    * - R7
      - Too little sensing current makes the SRE turn on and off too slowly.
      - blocks load step
      - About 3 uA a sense branch with 4:3 thresholds. loadstep prints the on and off
        delays of Mp and Mn.
-     - load_step_excursion. Built; the delays are printed.
+     - load_step_excursion. Missed (see S1); Mn turns on 95 ns after the load edge at typical.
    * - R8
      - Thresholds that hold only at 1.8 sigma leave a drive device on at rest while
        every output row passes.
      - bench passes a broken circuit
      - Large sense units and a project row on the rest current of Mp and Mn.
-     - sre_rest_current, 30 samples at every corner (see S3). Built.
+     - sre_rest_current, 30 samples at every corner (see S3). Met.
    * - R9
      - A bias branch of one Vgs, one Vsg and two saturation voltages needs 2.18 V at
        ss, 0 C.
      - risks dropout, start-up
      - One saturation voltage a branch, no cascodes in the bias core.
-     - dropout and startup at ss_2v2_0C. Built.
+     - dropout and startup at ss_2v2_0C. Dropout met; startup missed at ss_2v2_0C (57.4 us),
+       where the EA slews ea_out into its damping capacitor, not for lack of bias headroom.
    * - R10
      - The loop wakes with fb at zero, Mn pulls the gate down and the output overshoots
        while settle_us still passes.
      - hazard to the load
      - A soft start holds Mn off until fb nears vref. startup prints vout_peak_v.
-     - startup_peak at every corner. Built.
+     - startup_peak at every corner. Met (1.80 V at worst). The soft start is a one-shot latch,
+       because the first version re-armed on load-step dips.
    * - R11
      - The output capacitor is about 280 MIM units, not twenty.
      - minor
      - 275 units of 30 by 30 um in spice/pumreg_cout.spice.
-     - load_step_excursion at ff_3v3_0C. Built.
+     - load_step_excursion at ff_3v3_0C. Missed there as everywhere (S1).
    * - R12
      - About 200 one-minute runs overrun the CI budget.
      - minor
      - Mismatch samples are DC sweeps or short transients, and .ci/run prints its time.
-     - CI time. Built.
+     - CI time. About 6.5 minutes on 8 cores.
    * - S1
      - With plain Miller Cc from vout to ea_out, ea_out can follow the output's fall
        with a gain of at most 1, so the output must fall about as far as the gate
@@ -95,18 +99,19 @@ been run so far; "typical" means the tt_2v8_27C corner on the schematic.
      - blocks load step
      - Confirmed: with an ideal 200 uA driver the output fell 258 mV. Cc now feeds the
        source of the EA's output-side NMOS cascode, widened to carry the load-step current.
-     - load_step_excursion. Still open.
+     - load_step_excursion. Still open and listed: 997 mV at typical after four recorded
+       attempts in the design notes.
    * - S2
      - Cc to ea_out holds ea_out, and so the gate, to the quiet output, so supply
        rejection is about 26 dB at 10 kHz and near 0 dB at 1 MHz.
      - blocks psrr_10k, psrr_1m
      - Confirmed at typical: 25 dB and 0.5 dB with plain Miller. Fixed by the same move
        of Cc to the cascode source, with ea_out's capacitance returned to vin.
-     - psrr_10k, psrr_1m. Fixed at typical.
+     - psrr_10k, psrr_1m. Fixed: 51.4 and 19.6 dB at typical, 44.3 and 19.0 dB at worst.
    * - S3
      - The SRE rest current is judged only at 0.05 mA, though the thresholds scale with
        load and the mirrors carry nine times more at 5 mA.
      - bench passes a broken circuit
      - The sre_rest_current row runs at 0.05, 0.5 and 5 mA with the same 30 samples at
        every corner, and iq prints Mp and Mn apart.
-     - sre_rest_current. Fixed.
+     - sre_rest_current. Fixed; the worst sample carries about 1e-5 uA.

@@ -46,13 +46,23 @@ below is a run at typical on the schematic unless it says otherwise.
 | 2a. As 2 with the SRE cut out (loadstep_nosre) | 997 mV | the same; the SRE fires (Mn on 95 ns after the edge) but the EA limits |
 | 3. As 2 with dead-zone boosters from vout to ea_out (scratch, ideal biases) | 422 to 640 mV | idle current against dead zone: 100 nA of idle needs about 150 mV of vout before the booster gives tens of microamperes |
 | 3a. Damping capacitor cut to 1.8 pF, ideal driver | 423 mV | the minor loop loses its margin at 5 mA |
+| 4. An error booster in the EA (a second pair on fb and vref with 3 uA of tail, whose ratio detectors push or pull up to 9 uA into ea_out once the input is 25 mV off balance), Cc 7.3 pF, 18 pF behind 9.8 kOhm | 428 mV | the first 60 ns: comp follows vout until the 0.9 uA cascode has moved about 100 mV, and the driver lags ea_out by about 40 ns. The booster also drags ea_out down during start-up, and the start-up peak rose to 2.15 to 2.53 V, so it was not merged |
+| 4a. As 4 with an ideal booster of limited current | 382 to 410 mV | stronger ideal boosters oscillated |
+| 4b. A release booster keyed from comp (an NMOS whose gate is comp, mirrored into ea_out) | not usable | comp can sit high at DC, which gave a false operating point at 0.5 mA (vout 1.19 V), and the booster only acts once comp is about 0.3 V above its rest level |
+
+On the release there is a second floor: once the output has overshot, its extra charge on the
+500 pF can only leave through the 0.05 mA load and the divider's 5 uA, so an overshoot of
+0.43 V takes about 4 us to recover. The pass current has to fall within about 20 ns of the
+edge, which needs Mp to fire on a fast rise of ea_out.
 
 Figure doc/loadstep.png (signoff sim loadstep loadstep_nosre at tt_2v8_27C) shows attempt 2:
 the gate falls within 100 ns of the load edge and rings while the EA stalls, and on release the
-output rises to the supply while ea_out creeps up. The way forward is on the EA side: an output
-that can source and sink far more than its 1 uA tail while its input is out of balance, and a
-path that pulls ea_out up when comp rises. Those change the EA and the compensation, so they
-go through the design review first.
+output rises to the supply while ea_out creeps up. Attempt 4 shows that the EA side alone stops near
+400 mV with this driver, because of the first 60 ns. What is left to try is a faster response
+in that window: more standing current in the EA's output branch (about 15 uA of the ground-current
+budget is unused), a driver whose Mn fires on the first tens of millivolts, and a booster held
+off until the soft start has finished. Those change the EA, the driver and the compensation, so
+they go through the design review first.
 
 ## Design failures
 
