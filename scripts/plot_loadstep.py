@@ -26,10 +26,10 @@ def waveforms(bench, corner):
 
 def main(corner="tt_2v8_27C", target=Path("doc/loadstep.png")):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
+    runs = {label: waveforms(bench, corner) for bench, label in (("loadstep", "with SRE"), ("loadstep_nosre", "without SRE"))}
     figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharey="row", dpi=90)
     for column, (start, stop, title) in enumerate(((9.8e-6, 11.5e-6, "0.05 to 5 mA"), (29.8e-6, 31.5e-6, "5 to 0.05 mA"))):
-        for bench, label in (("loadstep", "with SRE"), ("loadstep_nosre", "without SRE")):
-            time, vout, gate = waveforms(bench, corner)
+        for label, (time, vout, gate) in runs.items():
             keep = (time >= start) & (time <= stop)
             axes[0, column].plot((time[keep] - start) * 1e6, vout[keep], label=label)
             axes[1, column].plot((time[keep] - start) * 1e6, gate[keep], label=label)

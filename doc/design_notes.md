@@ -171,6 +171,17 @@ With vout held at 1.8 V and the driver input stepped down 0.3 V in 10 ns at the 
 
 - Tian's combination divides by the forward side's current, which is zero where the broken
   node drives only a gate. The loop gain is now written multiplied through by that current.
+- With the main loop closed, driver_stb read a loop gain of -87 dB at low frequency and a
+  margin of 420 degrees, because the main loop nulls the gate below its own crossover. The
+  bench now closes the main loop for the operating point only (1 GH in series, 1 F on the
+  driver input).
+- Where a nested loop flips the low-frequency sign, cph starts a turn high and 180 plus the
+  phase read 417 degrees at 5 mA. A phase above zero is now brought down by whole turns before
+  the margin is taken; a loop with its sign flipped outright still reads a negative margin
+  (tests/cases/tian_positive_feedback.sp).
+- The first accuracy sweep (12 input by 11 load points) took about 3 minutes a sample while the
+  operating point fell back on a transient at every point. It now takes the ends and middle of
+  both ranges (3 by 3), where the error is largest.
 - A regulator that is off gives small load steps and no dropout shift, so those benches would
   pass a dead circuit. loadstep, psrr, stb, iq and dropout now print an Error line and no
   figure when the output is not within 3 % of 1.8 V.
