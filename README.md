@@ -55,8 +55,13 @@ those are met or missed here on the schematic only.
 
 In the load step the SRE fires (Mn turns on 95 ns after the rising load edge at typical), but
 the error amplifier's own 1 uA limits both edges, so the SRE's effect does not show in the
-excursion yet. doc/loadstep.png has both waveforms, and doc/design_notes.md the analysis and the
-attempts so far.
+excursion yet. In the loadstep waveforms of the CI run at commit 32b7d5a, at typical, the
+output dips to 1.22 V 0.74 us after the rising edge and climbs to 2.80 V, the supply, after the
+falling edge, so the release sets the 997 mV. doc/loadstep.png has both waveforms, and
+doc/design_notes.md the analysis and the attempts so far.
+
+The accuracy row is met, but its DC operating points at 5 mA converge only through ngspice's
+transient fallback (signoff prints this as a note); doc/design_notes.md has the cause found so far.
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
