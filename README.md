@@ -61,7 +61,7 @@ falling edge, so the release sets the 997 mV. doc/loadstep.png has both waveform
 doc/design_notes.md the analysis and the attempts so far.
 
 The accuracy row is met, but its DC operating points at 5 mA converge only through ngspice's
-transient fallback (signoff prints this as a note); doc/design_notes.md has the cause found so far.
+transient fallback (signoff prints this as a note); doc/design_notes.md says what was found so far.
 
 ![Load step with and without the SRE](doc/loadstep.png)
 

@@ -108,7 +108,8 @@ The startup bench at ss_2v2_0C (signoff run at commit 32b7d5a, waveforms written
 its deck) settles in 57.4 us. Two slow phases add up: from 10 to 40 us ea_out slews down from
 vin at about 0.04 V/us into the 16 pF damping capacitor, with vout still at ground; from 40 to
 60 us ea_out and the gate are already at their final values while vout climbs at about
-0.09 V/us, with the EA's cascode carrying Cc's current. Both phases run on the EA's own
+0.09 V/us; the current through Cc and the EA's cascode was not probed, so that phase's limit
+is inferred, not measured. Both phases run on the EA's own
 microampere currents. Not fixed yet; the startup row is in signoff/pending. At tt_2v8_27C the
 same phases take 10 to 28 us and 28 to 40 us (39.2 us).
 
