@@ -2,8 +2,47 @@
 
 .control
 set noaskquit
-dc vsupply 2.2 3.3 0.55 iload 50u 5m 2.475m
+
+* input steps inside load steps, three by three
+let supply_from = 2.2
+let supply_step = 0.55
+let load_from = 50u
+let load_step = 2.475m
+dc vsupply $&supply_from 3.3 $&supply_step iload $&load_from 5m $&load_step
+set sweep_plot = $curplot
 let error_pct = 100*abs(v(vout) - 1.8)/1.8
 let err_pct = vecmax(error_pct)
-print err_pct
+
+* regulation at every point: a loop that holds its output keeps the EA input within its offset
+let ea_input = 1000*abs(v(xdut.xloop.fb) - v(vref))
+let ea_input_mv = vecmax(ea_input)
+
+* the worst point again, settled in a transient from its own operating point
+let index = vector(length(error_pct))
+let worst_index = vecmax((error_pct ge err_pct)*index)
+let worst_row = floor(worst_index/3)
+let worst_supply = supply_from + supply_step*(worst_index - 3*worst_row)
+let worst_load = load_from + load_step*worst_row
+let worst_vout = v(vout)[worst_index]
+alter vsupply dc = $&worst_supply
+alter iload dc = $&worst_load
+tran 20n 20u
+meas tran settled_vout avg v(vout) from=15u to=20u
+let shift_mv = 1000*abs(settled_vout - {$sweep_plot}.worst_vout)
+set settle_plot = $curplot
+setplot $sweep_plot
+let settle_shift_mv = {$settle_plot}.shift_mv
+
+* 12 mV on the EA input is 1.6 times the worst offset seen in 30 samples at each corner
+* (7.6 mV) and under half of a known false point (30 mV); a true point settles to microvolts.
+* ngspice takes a condition on a missing vector as false, so only true branches print figures
+if ea_input_mv le 12
+  if settle_shift_mv le 5
+    print err_pct ea_input_mv settle_shift_mv
+  else
+    echo "Error: the settled transient at the worst point differs from the sweep by $&settle_shift_mv mV, so the sweep is void"
+  end
+else
+  echo "Error: a DC point is not regulated, the EA input is $&ea_input_mv mV off, so the sweep is void"
+end
 .endc

@@ -1,21 +1,47 @@
-* ground current and the rest current of the SRE drive devices, from a settled transient
+* ground current and the rest current of the SRE drive devices and the release boost, from a settled transient
 
 .control
 set noaskquit
-save v(vout) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xdut.xloop.fb) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 40u
+
+* A meas reads a device that is missing from the netlist as zero, so the currents go through
+* let first, which fails on a missing device and leaves the check below false.
+let mp_wave = @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let mn_wave = @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
+let mb_wave = @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
+let probe_points = length(mp_wave) + length(mn_wave) + length(mb_wave)
+let ea_input_wave = v(xdut.xloop.fb) - v(vref)
+
 meas tran level avg v(vout) from=30u to=40u
 meas tran ground_a avg i(vground) from=30u to=40u
-meas tran mp_a avg @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] from=30u to=40u
-meas tran mn_a avg @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] from=30u to=40u
+meas tran mp_a avg mp_wave from=30u to=40u
+meas tran mn_a avg mn_wave from=30u to=40u
+meas tran mb_a avg mb_wave from=30u to=40u
+meas tran ea_input avg ea_input_wave from=30u to=40u
 let ground_ua = 1e6*ground_a
 let mp_rest_ua = 1e6*abs(mp_a)
 let mn_rest_ua = 1e6*abs(mn_a)
-* max(a, b) written as (a + b + |a - b|)/2, since ngspice has no two-argument max
-let sre_rest_ua = (mp_rest_ua + mn_rest_ua + abs(mp_rest_ua - mn_rest_ua))/2
-if abs(level - 1.8) gt 0.054
-  echo "Error: the output is not regulated near 1.8 V, so the figures are void"
+let mb_rest_ua = 1e6*abs(mb_a)
+let ea_input_mv = 1000*abs(ea_input)
+
+* largest of the three, with max(a, b) written as (a + b + |a - b|)/2
+let drive_rest_ua = (mp_rest_ua + mn_rest_ua + abs(mp_rest_ua - mn_rest_ua))/2
+let sre_rest_ua = (drive_rest_ua + mb_rest_ua + abs(drive_rest_ua - mb_rest_ua))/2
+
+* the settled state must regulate, with the accuracy bench's 12 mV on the EA input
+* (a condition on a missing vector is false, so only true branches print figures)
+if probe_points eq 3*length(time)
+  if abs(level - 1.8) le 0.054
+    if ea_input_mv le 12
+      print ground_ua mp_rest_ua mn_rest_ua mb_rest_ua sre_rest_ua ea_input_mv
+    else
+      echo "Error: the settled state is not regulated, the EA input is $&ea_input_mv mV off, so the figures are void"
+    end
+  else
+    echo "Error: the output is not regulated near 1.8 V, so the figures are void"
+  end
 else
-  print ground_ua mp_rest_ua mn_rest_ua sre_rest_ua
+  echo "Error: a drive device that the bench reads is missing, so the figures are void"
 end
 .endc

@@ -14,5 +14,6 @@ vground ground 0 0
 .param iload=50u
 iload vout 0 {iload}
 
+.include nodeset.inc
 .include iq.inc
 .end

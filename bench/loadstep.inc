@@ -24,6 +24,8 @@ let down_low = before_down - down_min
 let down_high = down_max - before_down
 let down_dev = (down_low + down_high + abs(down_low - down_high))/2
 let excursion_mv = 1000*(up_dev + down_dev + abs(up_dev - down_dev))/2
+let up_dip_mv = 1000*up_dev
+let release_peak_v = down_max
 
 * recovery: last time outside 1 % of the level that each step settles to
 let band = 0.018
@@ -34,10 +36,11 @@ let down_last = vecmax(down_out*time)
 let up_recovery = (up_last - 10u + abs(up_last - 10u))/2
 let down_recovery = (down_last - 30u + abs(down_last - 30u))/2
 let recovery_us = 1e6*(up_recovery + down_recovery + abs(up_recovery - down_recovery))/2
-* a regulator that is off gives small steps too, so check the level first
-if abs(before_up - 1.8) gt 0.054
-  echo "Error: the output is not regulated near 1.8 V, so the figures are void"
+* A regulator that is off gives small steps too, so check the level first. ngspice takes
+* a condition on a missing vector as false, so only the true branch may print figures.
+if abs(before_up - 1.8) le 0.054
+  print excursion_mv up_dip_mv release_peak_v recovery_us
 else
-  print excursion_mv recovery_us
+  echo "Error: the output is not regulated near 1.8 V, so the figures are void"
 end
 .endc

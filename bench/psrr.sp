@@ -10,5 +10,6 @@ rreference reference vref 10k
 xdut vin 0 vref vout pumreg
 iload vout 0 5m
 
+.include nodeset.inc
 .include psrr.inc
 .end

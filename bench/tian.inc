@@ -4,6 +4,7 @@
 set noaskquit
 op
 let level = v(vout)
+let op_ea_input_mv = 1000*abs(v(xdut.fb) - v(vref))
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 1g
@@ -27,9 +28,17 @@ meas ac phase_at_ugf find loop_phase at=ugf_hz
 let phase_lag = phase_at_ugf - 360*((phase_at_ugf gt 0) + (phase_at_ugf gt 360))
 let pm_deg = 180 + phase_lag
 let dc_gain_db = loop_db[0]
-if abs(op1.level - 1.8) gt 0.054
-  echo "Error: the output is not regulated near 1.8 V, so the figures are void"
+let ea_input_mv = op1.op_ea_input_mv
+
+* the operating point must regulate, with the accuracy bench's 12 mV on the EA input
+* (a condition on a missing vector is false, so only true branches print figures)
+if abs(op1.level - 1.8) le 0.054
+  if ea_input_mv le 12
+    print pm_deg dc_gain_db ea_input_mv
+  else
+    echo "Error: the operating point is not regulated, the EA input is $&ea_input_mv mV off, so the figures are void"
+  end
 else
-  print pm_deg dc_gain_db
+  echo "Error: the output is not regulated near 1.8 V, so the figures are void"
 end
 .endc

@@ -4,5 +4,8 @@ eideal ideal 0 vin 0 0.5
 vshift shifted ideal 0.5
 rsource shifted vout 10
 iload 0 vout 50u
+.include stand_in_feedback.inc
+vreference vref 0 1.2
+xdut vref stand_in_regulator
 .include ../../bench/accuracy.inc
 .end

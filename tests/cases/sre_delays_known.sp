@@ -11,7 +11,7 @@ SRE delays of stand-in drive devices with known gate timing
 vgate gate vss pwl(0 2.0 10u 2.0 10.1u 1.7 30u 1.7 30.2u 2.0 50u 2.0)
 vn1 n1 vss pwl(0 2.8 30.05u 2.8 30.06u 1.3 30.25u 1.3 30.26u 2.8 50u 2.8)
 vn2 n2 vss pwl(0 0 10.02u 0 10.03u 1.5 10.12u 1.5 10.13u 0 50u 0)
-xloop vin vss gate n1 n2 stand_in_loop
+xloop vin vss vin gate n1 n2 vin stand_in_loop
 .ends
 
 vin vin 0 2.8

@@ -5,7 +5,7 @@ SRE delays when Mn never fires: the on delay reads 1 s (1e9 ns)
 vgate gate vss pwl(0 2.0 10u 2.0 10.1u 1.7 30u 1.7 30.2u 2.0 50u 2.0)
 vn1 n1 vss pwl(0 2.8 30.05u 2.8 30.06u 1.3 30.25u 1.3 30.26u 2.8 50u 2.8)
 vn2 n2 vss 0
-xloop vin vss gate n1 n2 stand_in_loop
+xloop vin vss vin gate n1 n2 vin stand_in_loop
 .ends
 
 vin vin 0 2.8

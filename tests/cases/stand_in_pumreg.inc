@@ -11,12 +11,16 @@ msky130_fd_pr__pfet_g5v0d10v5 d g s b stand_in_p w=10u l=1u
 .model stand_in_p pmos level=1 vto=-0.5 kp=100u
 .ends
 
-* the drive devices: Mp from vin to the gate, Mn from the gate to ground, their gates driven from outside
-.subckt stand_in_driver vin vss gate n1 n2
+* the drive devices: Mp and the release boost Mb from vin to the gate, Mn from the gate to ground,
+* their gates driven from outside
+.subckt stand_in_driver vin vss gate n1 n2 n3
 xmp gate n1 vin vin sky130_fd_pr__pfet_g5v0d10v5
 xmn gate n2 vss vss sky130_fd_pr__nfet_g5v0d10v5
+xmb gate n3 vin vin sky130_fd_pr__pfet_g5v0d10v5
 .ends
 
-.subckt stand_in_loop vin vss gate n1 n2
-xdriver vin vss gate n1 n2 stand_in_driver
+* the feedback node sits at vref + offset
+.subckt stand_in_loop vin vss vref gate n1 n2 n3 offset=0
+xdriver vin vss gate n1 n2 n3 stand_in_driver
+vfb fb vref {offset}
 .ends

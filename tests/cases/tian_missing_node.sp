@@ -10,7 +10,10 @@ vprobe loop_forward returned dc 0 ac 0
 iprobe 0 returned dc 0 ac 0
 rin loop_forward 0 10k
 cin loop_forward 0 31.831p
-* the regulated output that the measure checks before it reports
+* the regulated output and the feedback node that the measure checks before it reports
 vvout vout 0 1.8
+.include stand_in_feedback.inc
+vreference vref 0 1.2
+xdut vref stand_in_feedback
 .include ../../bench/tian.inc
 .end

@@ -1,0 +1,1 @@
+* nodesets near the regulated point, for nodes that carry no DC current
