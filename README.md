@@ -44,10 +44,15 @@ those are met or missed here on the schematic only.
 | Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 49.3 / 58.8 / 51.5 deg | 47.5 deg (ff_3v3_0C, 0.05 mA) | met |
 | Driver loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 69.9 / 65.1 / 54.1 deg | 54.1 deg (tt_2v8_27C, 5 mA) | met |
 | Ground current at 0.05 mA | at most 40 uA | 25.4 uA | (typical only) | met |
-| Output accuracy over line, load and 30 mismatch samples | at most 3 % | 0.63 % | 2.50 % (ff_3v3_0C) | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | 0.63 % | 0.64 % (ss_2v2_70C), 2 runs void | missed |
 | Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.02 mV | 0.07 mV (ss_2v2_70C) | met |
 | Start-up settling from a 10 us ramp | at most 50 us | 39.2 us | 57.4 us (ss_2v2_0C) | missed |
 | Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.80 V | met |
+| Release peak after the load step (project row) | at most 1.98 V | 2.80 V | 3.29 V (ff_3v3_0C) | missed |
+| Mn turn-on from the start of the up edge (project row) | at most 60 ns | 95 ns | 107 ns (ss_2v2_70C) | missed |
+| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | 1005 mV | 1005 mV (tt_2v8_27C) | missed |
+| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 57.8 / 57.2 / 56.3 deg | 53.1 deg (ff_3v3_0C, 2 mA) | met |
+| Ground current over 30 samples (project row) | at most 40 uA | 26.9 uA | (typical only) | met |
 | SRE rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | 1e-5 uA | 1e-5 uA | met |
 | Recovery to 1 % after the step (stretch) | at most 2 us | 20 us | 20 us | missed |
 | Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.6 dB | 19.0 dB | missed |
@@ -60,8 +65,34 @@ output dips to 1.22 V 0.74 us after the rising edge and climbs to 2.80 V, the su
 falling edge, so the release sets the 997 mV. doc/loadstep.png has both waveforms, and
 doc/design_notes.md the analysis and the attempts so far.
 
-The accuracy row is met, but its DC operating points at 5 mA converge only through ngspice's
-transient fallback (signoff prints this as a note); doc/design_notes.md says what was found so far.
+Every DC and AC bench now checks that its operating point regulates, and accuracy confirms its
+worst point with a settled transient (see Benches). On the first cut this voids 2 of the 120
+accuracy runs: at ff_3v3_0C one sweep point holds 30.2 mV on the EA input, and at ss_2v2_0C the
+transient at 2.2 V and 5 mA settles 13.9 mV above the sweep. The 2.50 % reported before was that
+ff_3v3_0C point. The other 118 runs give at most 0.64 %. The project rows added with the benches,
+and these accuracy figures, come from `signoff sim` runs on the first cut at the corners of each
+row, not from a whole `signoff run`. The iq bench reads the release boost Mb, which the first cut
+lacks, so it fails until the class-AB driver lands; the ground-current figures above were taken
+before Mb was added to the bench.
+
+## Benches
+
+Each bench in bench/ is a plain ngspice deck that prints `name = value` lines. A run whose
+operating point does not regulate prints an `Error:` line and no figure, because ngspice can
+settle a DC sweep of this loop on a false point without any warning. The check is the EA input,
+|fb - vref|, held to 12 mV. That is 1.6 times the worst offset of 30 samples at each corner on
+the first cut (7.6 mV) and well under the 30 mV of the known false point. bench/nodeset.inc is
+included by every bench that starts from an operating point and holds the nodesets of nodes that
+carry no DC current.
+
+| Bench | Prints | Checked before it prints |
+|---|---|---|
+| loadstep | excursion_mv, up_dip_mv (largest departure on the up step), release_peak_v (highest vout after the release), recovery_us, SRE delays | output near 1.8 V |
+| accuracy | err_pct, ea_input_mv, settle_shift_mv | EA input at every point of the sweep; a 20 us transient at the worst point within 5 mV of the sweep |
+| dropout | shift_mv, ea_input_mv | output near 1.8 V, EA input at both points |
+| stb, driver_stb | pm_deg, dc_gain_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
+| psrr | psrr_10k_db, psrr_1m_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
+| iq | ground_ua, mp_rest_ua, mn_rest_ua, mb_rest_ua, sre_rest_ua (largest of the three), ea_input_mv | Mp, Mn and Mb present, output near 1.8 V, EA input in the settled window |
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
