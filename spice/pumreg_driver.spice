@@ -1,42 +1,60 @@
 * pumreg gate driver, unity-gain current-mirror amplifier with slew-rate enhancement
 
 * A PMOS-input current-mirror amplifier in unity gain drives the pass gate, with its
-* inverting input fed from out through a 0.5 V down-shift, so out = in + 0.5 V.
-* The tail grows with the pass current through the 1/100 sense copy (isense). The SRE compares
-* a copy of each active-load current with a copy of the other one, so Mp and Mn stay off while
-* Ma1 and Ma2 are within 4:3 of each other at any load, and a one-shot soft start keeps Mn off
-* and the tail at its fixed part until fb first nears vref.
+* inverting input fed from out through a 0.5 V down-shift, so out = in + 0.5 V. Its tail
+* grows with the pass current through the sense copy. A quarter of the input device (M1b)
+* feeds the Mn detector directly, so Mn fires within nanoseconds of an imbalance, and a
+* release boost lifts in while vout rises fast. A one-shot soft start keeps Mn off and the
+* tail at its fixed part until fb first nears vref.
 
-.subckt pumreg_driver vin vss in out outsense isense fb vref nb pb
+.subckt pumreg_driver vin vss vout in out outsense isense psense fb vref nb pb
 
 * tail, fixed part (3 units, 1.5 uA)
 xtail1 tail pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail2 tail pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail3 tail pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, load-scaled part (3 of 3 units, equal to isense)
-* w=8 l=1 keeps the copy saturated at 25 uA a unit with the tail 0.55 V below vin at dropout
+* tail, load-scaled part, 9 units on the psense diode of 3, so 3 x isense
+* The driver's Gm then follows gm_pass, which keeps its pole above the minor loop's
+* crossover at 5 mA. w=8 l=1 stays saturated at 25 uA a unit at dropout.
 xtails1 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtails2 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtails3 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails4 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails5 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails6 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails7 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails8 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails9 tail psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, W/L 800 keeps it near weak inversion up to 40 uA a side
-xm1 da1 in tail vin sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=65 pd=420 ps=470
+* input pair, W/L 800, near weak inversion up to 40 uA a side
+* The input side is split by fingers: 12 into Ma1 and 4 (M1b) straight into n2.
+xm1 da1 in tail vin sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=12 ad=43.5 as=48.75 pd=315 ps=352.5
 xm2 da2 shift tail vin sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=65 pd=420 ps=470
 
-* active loads Ma1, Ma2 (2 units each)
-xma1a da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma1b da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2a da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2b da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* active loads, one unit per quarter of each input device
+* Ma1 and Ma2 then run at one current density, so every copy below is a unit ratio.
+xma1_1 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma1_2 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma1_3 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2_1 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2_2 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2_3 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2_4 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pull-down, 3 x Ma1
+* pull-down, 4 x Ma1, so 3 x M1
 xmdn1 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn2 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn3 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn4 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn5 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn6 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn7 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn8 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn9 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn10 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn11 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn12 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 3 x Ma2 into the top mirror
 xmup1 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,6 +63,12 @@ xmup3 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8
 xmup4 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup5 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup6 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup7 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup8 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup9 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup10 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup11 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup12 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * top mirror 1:1 to the pull-up
 xmpd1 pmir pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -122,80 +146,88 @@ xsslatch busy enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.5
 
 * slew-rate enhancement
 
-* Md1 copies half of Ma1 into the Md3 diode
-* Each detector sources a copy of Ma1 against a sink copying Ma2, so its threshold is a
-* ratio of the two active loads and follows the tail at every load.
-xmd1 sd3 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd3 sd3 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mn detector: M1b sources I3 = M1/4 into n2 and Md6 sinks I4 = 2 Ma2 units = M2/2, so
+* Mn stays off while M1 < 2 M2 (25 mV at the input in weak inversion). I3 comes off the
+* pair itself, so nothing sits between an input step and n2 but n2's own capacitance.
+xm1b n2 in tail vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=16.25 pd=105 ps=117.5
+xmd6_1 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd6_2 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* n1, Md4 sources I1 = 2 Ma1 and Md5 sinks I2 = 1.5 Ma2
-xmd4a n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd4b n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd4c n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd4d n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd5a n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd5b n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd5c n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* I2 limit, 12 units (6 uA)
-* The limit keeps Mp near 150 uA at heavy load, where the class-A stage is already strong.
-* Its triode drop at light load lowers I2 a little, which only widens the 4:3 margin.
-xlim1a lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1b lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1c lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1d lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1e lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1f lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1g lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1h lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1i lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1j lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1k lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlim1l lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Mp mirrors the excess of I2 over I1 from the Mcp diode, 24 to 1
-* The diode holds n1 about a volt below vin while Mp is on, so n1 has little to recover
-* when the excess ends and Mp shuts off in a few ns.
-xmcp n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* n2, Md2 sources I3 = 1.5 Ma1 and Md6 sinks I4 = 2 Ma2
-xmd2a n2 sd3 lim2 vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2b n2 sd3 lim2 vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2c n2 sd3 lim2 vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd6a n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd6b n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd6c n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd6d n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* I3 limit, 12 units (6 uA), as for I2
-xlim2a lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2b lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2c lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2d lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2e lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2f lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2g lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2h lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2i lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2j lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2k lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim2l lim2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Mn mirrors the excess of I3 over I4 from the Mcn diode, 24 to 1
-* 6 uA at most gives about 150 uA, enough for 0.3 V in 30 ns on the gate
-xmcn n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2.16 ps=2.16
+* Mn mirrors the excess of I3 over I4 from the Mcn diode, about 50 to 1 with Mn's short channel
+xmcn n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn out n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * soft start holds Mn off
 xmnoff n2 busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Mp detector: Md1 copies one Ma1 unit (M1/4) into the Md3 diode, Md4 sources I1 = 4 x that
+* = M1 into n1, and Md5 sinks I2 = 3 Ma2 units = 3/4 M2, so Mp fires once M2 > 4/3 M1. I1 comes
+* from vin and not from the pair, so n1 stays high when in is far below the tail (start-up).
+xmd1 sd3 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3 sd3 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4_1 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4_2 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4_3 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4_4 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5_1 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5_2 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5_3 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* I2 limit, 12 units (6 uA), keeps Mp near 150 uA at heavy load
+xlim1_1 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_2 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_3 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_4 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_5 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_6 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_7 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_8 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_9 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_10 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_11 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim1_12 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Mp mirrors the excess of I2 over I1 from the Mcp diode, 24 to 1
+xmcp n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* n1 ceiling and n2 floor, each a follower off one bias unit
+* The stack's wide diode has 200 times the W/L of Mcp or Mcn, and its narrow diode 4 times
+* the follower's, so at rest each node sits a little over 100 mV short of its drive diode's
+* threshold and has little to swing when an imbalance comes.
+xceil_feed pceil nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xceil_top pceil pceil pceil_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xceil_wide pceil_mid pceil_mid vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xceil n1 pceil vss vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfloor_feed nfloor pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfloor_top nfloor nfloor nfloor_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * estimated wire loads of the SRE nets, kept here so they go with it
 cw_n1 n1 vss 5f
 cw_n2 n2 vss 5f
-cw_sd3 sd3 vss 5f
 
 * end of slew-rate enhancement
+
+* release boost
+* A 3.6 pF MIM from vout charges the Mbd diode, which rests at isense/57. Its copy Mbc is
+* compared with 1.5 times that rest current plus one bias unit, and the excess flows in
+* Mbp and is copied eight times by Mb into in, which lifts the gate at a release. Mbd and Mbc sit
+* on equal isense/3 limits, so the boost can only act from a heavy load, where a release starts,
+* and a fast rise of vout at light load (the bounce after an up step) can't pull in to vin.
+* At rest Mbp and Mb carry leakage only.
+xcboost1 vout boost sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost2 vout boost sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc bth boost blim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xblim blim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xbfloor1 bth pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbp bth bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * estimated wire loads
 cw_out out vss 30f
@@ -206,5 +238,6 @@ cw_pmir pmir vss 10f
 cw_shift shift vss 10f
 cw_psense psense vss 10f
 cw_isense isense vss 10f
+cw_boost boost vss 5f
 
 .ends pumreg_driver

@@ -5,11 +5,11 @@
 * NMOS cascode, and reaches out through that cascode. pb is not used, because the
 * mirror sets the top currents.
 
-.subckt pumreg_ea vin vss vref fb out comp nb pb ncas pcas
+.subckt pumreg_ea vin vss vref fb vout out psense nb pb ncas pcas
 
 * tail, two units (1 uA)
 xtail1 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*xtail2 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 0.5 uA a side in weak inversion for gm_ea near 9 uS
 * 40 um2 a side keeps the pair's share of the offset near 1.8 mV sigma
@@ -59,6 +59,50 @@ xsink_out3_upper comp nb sink_out3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0
 xsink_out3_lower sink_out3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_out4_upper comp nb sink_out4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_out4_lower sink_out4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cc_n, vout into comp, carries the up step (3.6 pF)
+xccn1 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn2 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn3 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn4 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Cc_p, vout into fold_out, carries the release (3.6 pF)
+xccp1 fold_out vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccp2 fold_out vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* fold_ref to vss, equal to Cc_p, so both fold branches see the same capacitance at 10 kHz
+xcfr1 fold_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfr2 fold_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* comp damping to vss
+*xrcd comp comp_damp vss sky130_fd_pr__res_high_po w=1 l=34
+*xccd1 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+*xccd2 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+xrcd2 comp comp_damp vss sky130_fd_pr__res_high_po w=1 l=34
+xccd2 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrfd fold_out fold_damp vss sky130_fd_pr__res_high_po w=1 l=34
+xcfd fold_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrfr fold_ref fold_ref_damp vss sky130_fd_pr__res_high_po w=1 l=34
+xcfrd fold_ref_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ea_out damping, 3.6 pF into damp, with damp held to vin by a fixed resistor and a triode
+* whose conductance follows the load
+xcd1 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd2 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd3 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd4 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+
+xrd damp vin vss sky130_fd_pr__res_high_po w=1 l=43
+
+
+* triode gate follows psense behind about 330 ns, so the damping drops only after the damping
+* capacitor has followed out in an up step
+xrt1 psense rt1 vss sky130_fd_pr__res_high_po w=1 l=184
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=1 l=184
+xrt3 rt2 tgate vss sky130_fd_pr__res_high_po w=1 l=184
+xct tgate vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads
 cw_tail tail vss 5f
