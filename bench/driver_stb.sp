@@ -20,6 +20,6 @@ cmain driver_in 0 1
 vprobe loop_forward loop_back dc 0 ac 0
 iprobe 0 loop_back dc 0 ac 0
 
-.include nodeset.inc
+.include nodeset_loop.inc
 .include tian.inc
 .end

@@ -12,6 +12,7 @@ xdut vin 0 vref vout pumreg
 * drive currents of Mp and Mn for the SRE delays
 .save all @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 
+.include nodeset.inc
 .include loadstep.inc
 .include sre_delays.inc
 

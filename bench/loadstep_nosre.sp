@@ -9,6 +9,7 @@ rreference reference vref 10k
 
 xdut vin 0 vref vout pumreg_nosre
 
+.include nodeset.inc
 .include loadstep.inc
 
 * waveforms for the datasheet plot, in the run folder

@@ -15,6 +15,6 @@ xdut vin 0 vref vout loop_back loop_forward gate gate pumreg_loop
 vprobe loop_forward loop_back dc 0 ac 0
 iprobe 0 loop_back dc 0 ac 0
 
-.include nodeset.inc
+.include nodeset_loop.inc
 .include tian.inc
 .end

@@ -4,6 +4,10 @@
 The driver keeps every SRE-only device between the lines '* slew-rate enhancement' and
 '* end of slew-rate enhancement'. The copy drops that part, renames the driver, the loop and
 the top level with the suffix _nosre, and includes the other blocks from spice/.
+
+M1b, the quarter of the input device that feeds the Mn detector, is part of the pair and sits
+in the SRE part only for its drain. The copy puts it back with its drain on da1 and gives Ma1
+the fourth unit that its current needs, so the class-A driver keeps its gain and balance.
 """
 
 import re
@@ -15,13 +19,32 @@ END = "* end of slew-rate enhancement"
 RENAMED = ("pumreg_driver", "pumreg_loop", "pumreg")
 
 
+def one_line(lines, pattern, what):
+    found = [line for line in lines if re.match(pattern, line)]
+    if len(found) != 1:
+        raise SystemExit(f"make_nosre: expected one {what} line in the driver, found {len(found)}")
+    return found[0]
+
+
 def strip_sre(text):
     lines = text.split("\n")
     starts = [n for n, line in enumerate(lines) if line.strip() == BEGIN]
     ends = [n for n, line in enumerate(lines) if line.strip() == END]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise SystemExit(f"make_nosre: expected one '{BEGIN}' ... '{END}' part in the driver, found {len(starts)} and {len(ends)}")
-    return "\n".join(lines[:starts[0]] + lines[ends[0] + 1:])
+    m1b = one_line(lines[starts[0]:ends[0]], r"xm1b n2 in tail vin ", "M1b")
+    kept = lines[:starts[0]] + lines[ends[0] + 1:]
+    ma1 = [n for n, line in enumerate(kept) if re.match(r"xma1_\d+ da1 da1 vss vss ", line)]
+    if not ma1:
+        raise SystemExit("make_nosre: no Ma1 unit in the driver")
+    last = kept[ma1[-1]]
+    extra = re.sub(r"^xma1_\d+", f"xma1_{len(ma1) + 1}", last)
+    kept.insert(ma1[-1] + 1, extra)
+    pair = [n for n, line in enumerate(kept) if line.startswith("xm1 da1 in tail vin ")]
+    if len(pair) != 1:
+        raise SystemExit(f"make_nosre: expected one M1 line in the driver, found {len(pair)}")
+    kept.insert(pair[0] + 1, m1b.replace("xm1b n2 ", "xm1b da1 ", 1))
+    return "\n".join(kept)
 
 
 def rename(text):

@@ -1,11 +1,12 @@
 * pumreg gate driver, unity-gain current-mirror amplifier with slew-rate enhancement
 
 * A PMOS-input current-mirror amplifier in unity gain drives the pass gate, with its
-* inverting input fed from out through a 0.5 V down-shift, so out = in + 0.5 V. Its tail
+* inverting input fed from out through a 0.36 V down-shift, so out = in + 0.36 V. Its tail
 * grows with the pass current through the sense copy. A quarter of the input device (M1b)
 * feeds the Mn detector directly, so Mn fires within nanoseconds of an imbalance, and a
-* release boost lifts in while vout rises fast. A one-shot soft start keeps Mn off and the
-* tail at its fixed part until fb first nears vref.
+* release boost lifts in while vout rises fast, and an up-step boost pulls out down while
+* vout falls fast. A one-shot soft start keeps Mn off and the tail at its fixed part until
+* fb first nears vref.
 
 .subckt pumreg_driver vin vss vout in out outsense isense psense fb vref nb pb
 
@@ -84,15 +85,15 @@ xmpu4 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=1
 xmpu5 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpu6 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* down-shift, 8 x 60 kOhm at 1 uA, from the feedback pin
+* down-shift, 6 x 60 kOhm at 1 uA, from the feedback pin
+* At ss_2v2_70C and 5 mA the gate sits at 1.13 V, and with a 0.5 V shift ea_out had to reach
+* 0.63 V, at the floor of the EA's output, so the up step saturated there.
 xrs1 outsense rs1 vss sky130_fd_pr__res_high_po w=1 l=184
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1 l=184
 xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1 l=184
 xrs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1 l=184
 xrs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs6 rs5 rs6 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs7 rs6 rs7 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs8 rs7 shift vss sky130_fd_pr__res_high_po w=1 l=184
+xrs6 rs5 shift vss sky130_fd_pr__res_high_po w=1 l=184
 xshift1 shift nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshift2 shift nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -136,6 +137,15 @@ xsspu busy pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2
 * always powers up unset
 xssbusy busy vin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xssen enable vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* start-up pull on in, 2 uA while busy
+* The EA alone lifts vout at its tail current over Cc_n and Cc_p, about 0.05 V/us, which took
+* 60 us from the 10 us ramp. The pull stops when the latch sets, 0.3 V short of regulation.
+xsspull in busy sspull vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspull_unit1 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspull_unit2 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspull_unit3 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspull_unit4 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * enable, inverse of busy, latches busy low once set
 * Nothing resets the latch while vin is up, so a later dip of fb in a load step leaves
@@ -192,21 +202,41 @@ xmcp n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xmp out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * n1 ceiling and n2 floor, each a follower off one bias unit
-* The stack's wide diode has 200 times the W/L of Mcp or Mcn, and its narrow diode 4 times
-* the follower's, so at rest each node sits a little over 100 mV short of its drive diode's
-* threshold and has little to swing when an imbalance comes.
+* The wide diode has 200 times the W/L of Mcp (80 times Mcn's on the floor side), and the
+* narrow diode 4 times the follower's, so at rest n1 sits a little over 100 mV and n2 about
+* 70 mV short of its drive diode's threshold and has little to swing when an imbalance comes.
 xceil_feed pceil nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xceil_top pceil pceil pceil_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xceil_wide pceil_mid pceil_mid vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xceil n1 pceil vss vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloor_feed nfloor pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfloor_top nfloor nfloor nfloor_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads of the SRE nets, kept here so they go with it
 cw_n1 n1 vss 5f
 cw_n2 n2 vss 5f
+cw_upb upb vss 5f
+
+* up-step boost
+* A 5.4 pF MIM from vout pulls on the Mud diode, which rests at one bias unit. Its copy Muc
+* is compared with two units, so upth stays low and Mun off until vout falls faster than about
+* 0.1 V/us, which only a load step does. Mun then pulls out down at once, without waiting for
+* the EA and the pair, and lets go as soon as the pass current has caught up with the load.
+* Mun at W = 8 um rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
+xcup1 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcup2 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcup3 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xud upb upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xurest upb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xuth1 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* soft start holds Mun off, since the bias and the threshold units are not up during the
+* supply ramp, and Mun would hold the gate low and let vout follow vin.
+xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * end of slew-rate enhancement
 

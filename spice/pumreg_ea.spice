@@ -1,24 +1,24 @@
-* pumreg error amplifier, NMOS-input folded cascode
+* pumreg error amplifier, NMOS-input folded cascode with class-AB current-buffer compensation
 
 * The fb half of the pair folds into the diode side of the PMOS mirror, so out rises
-* when fb rises above vref. Cc from vout lands on comp, the source of the output-side
-* NMOS cascode, and reaches out through that cascode. pb is not used, because the
-* mirror sets the top currents.
+* when fb rises above vref. Cc_n from vout lands on comp, the source of the output-side
+* NMOS cascode, and Cc_p on fold_out, the source of the PMOS cascode, so a fall of vout
+* pulls out down through one cascode and a rise pushes it up through the other. pb is
+* not used, because the mirror sets the top currents.
 
-.subckt pumreg_ea vin vss vref fb vout out psense nb pb ncas pcas
+.subckt pumreg_ea vin vss vref fb vout out nb pb ncas pcas
 
-* tail, two units (1 uA)
+* tail, one unit (0.5 uA)
 xtail1 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*xtail2 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 0.5 uA a side in weak inversion for gm_ea near 9 uS
+* input pair, 0.25 uA a side in weak inversion for gm_ea near 7 uS
 * 40 um2 a side keeps the pair's share of the offset near 1.8 mV sigma
 xin_fb1 fold_ref fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin_fb2 fold_ref fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin_ref1 fold_out vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin_ref2 fold_out vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* PMOS mirror, about 1.4 uA a side
+* PMOS mirror, about 2 uA a side
 * W/L of the PMOS unit, 64 um2 each to cut the mirror's offset share
 xtop_ref1 fold_ref mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_ref2 fold_ref mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,27 +40,28 @@ xncas_ref2 mirror ncas comp_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8
 xncas_out1 out ncas comp vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xncas_out2 out ncas comp vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* NMOS sinks, about 0.9 uA a side for gmc near 20 uS
-* Each leg stacks two units at the unit's current density per W/L. The stack
-* gives about four times the sink area per microampere and halves its offset share.
-xsink_ref1_upper comp_ref nb sink_ref1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref1_lower sink_ref1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref2_upper comp_ref nb sink_ref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref2_lower sink_ref2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref3_upper comp_ref nb sink_ref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref3_lower sink_ref3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref4_upper comp_ref nb sink_ref4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_ref4_lower sink_ref4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out1_upper comp nb sink_out1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out1_lower sink_out1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out2_upper comp nb sink_out2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out2_lower sink_out2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out3_upper comp nb sink_out3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out3_lower sink_out3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out4_upper comp nb sink_out4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_out4_lower sink_out4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS sinks, about 2 uA a side
+* Each leg stacks two double-width units. The fold current sets the cascodes' gm, which
+* moves the current buffer's pole above the minor loop's crossover: one unit width gave
+* 52 degrees at 0.05 mA, the double width 67 degrees and a 50 mV smaller up-step dip.
+xsink_ref1_upper comp_ref nb sink_ref1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref1_lower sink_ref1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref2_upper comp_ref nb sink_ref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref2_lower sink_ref2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref3_upper comp_ref nb sink_ref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref3_lower sink_ref3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref4_upper comp_ref nb sink_ref4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_ref4_lower sink_ref4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out1_upper comp nb sink_out1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out1_lower sink_out1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out2_upper comp nb sink_out2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out2_lower sink_out2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out3_upper comp nb sink_out3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out3_lower sink_out3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out4_upper comp nb sink_out4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_out4_lower sink_out4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cc_n, vout into comp, carries the up step (3.6 pF)
+* Cc_n, vout into comp, carries the up step (7.2 pF)
 xccn1 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn2 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn3 comp vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -74,35 +75,23 @@ xccp2 fold_out vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfr1 fold_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfr2 fold_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* comp damping to vss
-*xrcd comp comp_damp vss sky130_fd_pr__res_high_po w=1 l=34
-*xccd1 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-*xccd2 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-xrcd2 comp comp_damp vss sky130_fd_pr__res_high_po w=1 l=34
-xccd2 comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* damping of comp, fold_out and fold_ref, 11 kOhm and 1.8 pF each
+* The three match, so the fold branches stay balanced at 10 kHz.
+xrcd comp comp_damp vss sky130_fd_pr__res_high_po w=1 l=34
+xccd comp_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrfd fold_out fold_damp vss sky130_fd_pr__res_high_po w=1 l=34
 xcfd fold_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrfr fold_ref fold_ref_damp vss sky130_fd_pr__res_high_po w=1 l=34
 xcfrd fold_ref_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ea_out damping, 3.6 pF into damp, with damp held to vin by a fixed resistor and a triode
-* whose conductance follows the load
+* out damping, 7.2 pF to vin behind 6.4 kOhm
+* It damps the minor loop through Cc_n, the driver and the pass device. 6.4 kOhm gave the
+* best margin at 5 mA (58 degrees at tt, 51 at ss_2v2_70C); 28 kOhm left 21 degrees.
 xcd1 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd3 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd4 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-
-xrd damp vin vss sky130_fd_pr__res_high_po w=1 l=43
-
-
-* triode gate follows psense behind about 330 ns, so the damping drops only after the damping
-* capacitor has followed out in an up step
-xrt1 psense rt1 vss sky130_fd_pr__res_high_po w=1 l=184
-xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=1 l=184
-xrt3 rt2 tgate vss sky130_fd_pr__res_high_po w=1 l=184
-xct tgate vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd damp vin vss sky130_fd_pr__res_high_po w=1 l=20
 
 * estimated wire loads
 cw_tail tail vss 5f
