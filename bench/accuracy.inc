@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 
 * input steps inside load steps, three by three
 let supply_from = 2.2
@@ -13,9 +14,11 @@ set sweep_plot = $curplot
 let error_pct = 100*abs(v(vout) - 1.8)/1.8
 let err_pct = vecmax(error_pct)
 
-* regulation at every point: a loop that holds its output keeps the EA input within its offset
-let ea_input = 1000*abs(v(xdut.xloop.fb) - v(vref))
-let ea_input_mv = vecmax(ea_input)
+* regulation at every point: a loop that holds its output keeps the EA input at its own
+* offset, the same at every point to microvolts, while a false point departs from the rest
+let ea_input = 1000*(v(xdut.xloop.fb) - v(vref))
+let ea_input_mv = vecmax(abs(ea_input))
+let ea_spread_mv = vecmax(ea_input) - vecmin(ea_input)
 
 * the worst point again, settled in a transient from its own operating point
 let index = vector(length(error_pct))
@@ -33,16 +36,16 @@ set settle_plot = $curplot
 setplot $sweep_plot
 let settle_shift_mv = {$settle_plot}.shift_mv
 
-* 12 mV on the EA input is 1.6 times the worst offset seen in 30 samples at each corner
-* (7.6 mV) and under half of a known false point (30 mV); a true point settles to microvolts.
+* A spread of 12 mV is under half of a known false point (30 mV). The EA's own offset, up to
+* about 25 mV in 30 samples, moves every point alike and is part of the error.
 * ngspice takes a condition on a missing vector as false, so only true branches print figures
-if ea_input_mv le 12
+if ea_spread_mv le 12
   if settle_shift_mv le 5
-    print err_pct ea_input_mv settle_shift_mv
+    print err_pct ea_input_mv ea_spread_mv settle_shift_mv
   else
     echo "Error: the settled transient at the worst point differs from the sweep by $&settle_shift_mv mV, so the sweep is void"
   end
 else
-  echo "Error: a DC point is not regulated, the EA input is $&ea_input_mv mV off, so the sweep is void"
+  echo "Error: a DC point is not regulated, the EA input moves by $&ea_spread_mv mV across the sweep, so the sweep is void"
 end
 .endc

@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 dc vsupply 2.5 2.1 -0.4
 let shift_mv = 1000*abs(v(vout)[1] - v(vout)[0])
 let level = v(vout)[0]

@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 tran 10n 120u uic
 meas tran light_max max v(vout) from=60u to=80u
 meas tran light_min min v(vout) from=60u to=80u

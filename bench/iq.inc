@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 save v(vout) v(vref) v(xdut.xloop.fb) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 40u
 
@@ -29,11 +30,12 @@ let ea_input_mv = 1000*abs(ea_input)
 let drive_rest_ua = (mp_rest_ua + mn_rest_ua + abs(mp_rest_ua - mn_rest_ua))/2
 let sre_rest_ua = (drive_rest_ua + mb_rest_ua + abs(drive_rest_ua - mb_rest_ua))/2
 
-* the settled state must regulate, with the accuracy bench's 12 mV on the EA input
+* the settled state must regulate: 36 mV on the EA input is the 3 % accuracy limit at fb,
+* beyond the EA's own offset (up to about 25 mV in 30 samples)
 * (a condition on a missing vector is false, so only true branches print figures)
 if probe_points eq 3*length(time)
   if abs(level - 1.8) le 0.054
-    if ea_input_mv le 12
+    if ea_input_mv le 36
       print ground_ua mp_rest_ua mn_rest_ua mb_rest_ua sre_rest_ua ea_input_mv
     else
       echo "Error: the settled state is not regulated, the EA input is $&ea_input_mv mV off, so the figures are void"

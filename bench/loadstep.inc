@@ -4,6 +4,7 @@ iload vout 0 pwl(0 50u 10u 50u 10.1u 5m 30u 5m 30.1u 50u)
 
 .control
 set noaskquit
+set num_threads=1
 tran 2n 50u
 
 * levels before each step and at the end

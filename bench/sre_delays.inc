@@ -5,6 +5,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 let mn_id = abs(@m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let mp_id = abs(@m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran gate_light avg v(xdut.gate) from=8u to=10u

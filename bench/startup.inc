@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 tran 10n 60u uic
 let outside = abs(v(vout) - 1.8) gt 0.054
 let settle_us = 1e6*vecmax(outside*time)

@@ -2,6 +2,7 @@
 
 .control
 set noaskquit
+set num_threads=1
 op
 let level = v(vout)
 let op_ea_input_mv = 1000*abs(v(xdut.fb) - v(vref))
