@@ -6,7 +6,7 @@ CORNER ?= tt_2v8_27C
 BENCHES := function loadstep loadstep_nosre psrr stb driver_stb iq accuracy dropout startup
 GENERATED := spice/pumreg_cout.spice spice/generated/pumreg_nosre.spice
 
-.PHONY: typ corners test unit generated regenerate clean
+.PHONY: typ corners test unit generated regenerate layout extract clean
 
 # every bench at one corner; missed rows are printed, and only a bench that could not run fails
 typ: generated
@@ -33,6 +33,32 @@ build/generated/pumreg_cout.spice: scripts/make_cout.py
 
 build/generated/pumreg_nosre.spice: scripts/make_nosre.py spice/pumreg.spice spice/pumreg_driver.spice
 	python3 scripts/make_nosre.py $@
+
+# drawn cells, from their Magic scripts into build/layout
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := pumreg_driver
+
+layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%.spice)
+
+# Magic stays at its prompt after a script error, so a missing .mag is the failure
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep '^$*' build/layout/$*.log; test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# LVS takes the schematic without its estimated wire loads, which no layout can draw
+build/layout/%.spice: spice/%.spice
+	@mkdir -p build/layout
+	grep -v '^cw_' $< > $@
+
+extract: layout
+	for cell in $(LAYOUTS); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+
+doc/%.png: build/layout/%.mag scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/$*.gds $@
 
 # refresh the committed copies after a change to a generator or its sources
 regenerate: generated
