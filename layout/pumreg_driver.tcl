@@ -20,7 +20,7 @@ set mpd_units 6
 set mpu_units 6
 set shfeed_units 2
 set shift_units 2
-set shift_res_units 8
+set shift_res_units 6
 set shift_res_length 184
 set shift_res_folds 4
 
@@ -38,11 +38,18 @@ set mn_w 6
 set mp_w 12
 set mb_w 64
 set boost_cap_units 2
+set floor_wide_w 20
+
+# up-step boost and start-up pull
+set up_cap_units 3
+set uth_units 2
+set sspull_units 4
 
 # MIM columns: name top bottom side units
 set caps [list \
     {cshift outsense shift 30 1} \
     [list cboost vout boost 30 $boost_cap_units] \
+    [list cup vout upb 30 $up_cap_units] \
     {cbusy busy vin 10 1} \
     {cen enable vss 5 1}]
 
@@ -301,7 +308,7 @@ proc via3 {x y} {
 
 set strips {}
 
-# SRE, soft start and the floor follower
+# SRE, soft start, the floor follower, start-up pull and Mun
 lappend strips [list nfet [mos_misc nfet [list \
     {8 0.5 {psense cnv} enable} \
     {8 1 {busy sstail} fb} \
@@ -312,8 +319,11 @@ lappend strips [list nfet [mos_misc nfet [list \
     [list $mn_w 0.5 {out vss} n2] \
     {2 0.5 {n2 vss} busy} \
     {8 1 {nfloor nfloor_mid} nfloor} \
-    [list 25 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
-    {2 1 {vin n2} nfloor}]]]
+    [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
+    {2 1 {vin n2} nfloor} \
+    {2 0.5 {in sspull} busy} \
+    {2 0.5 {upth vss} busy} \
+    {4 1 {out vss} upth}]]]
 
 # isense copies and the boost detector
 set isense_row [centroid [list \
@@ -329,8 +339,11 @@ lappend strips [list nfet [mos_row nfet 4 1 1 $isense_row]]
 set nb_row [centroid [list \
     [list {{lim1 vss} nb} $lim_units] \
     [list {{shift vss} nb} $shift_units] \
+    [list {{sspull vss} nb} $sspull_units] \
+    [list {{upth vss} nb} $uth_units] \
     {{{sstail vss} nb} 1} \
-    {{{pceil vss} nb} 1}]]
+    {{{pceil vss} nb} 1} \
+    {{{upb vss} nb} 1}]]
 lappend strips [list nfet [mos_row nfet 2 4 1 $nb_row]]
 
 # Ma2 with its copies, then Ma1 with its copies
@@ -370,13 +383,15 @@ set mirror_row [centroid [list \
     [list {{out vin} pmir} $mpu_units]]]
 lappend strips [list pfet [mos_row pfet 8 2 1 $mirror_row]]
 
-# psense tail and diode, then the Md3 mirror
+# psense tail and diode, then the Md3 mirror and the up-step detector
 set psense_row [centroid [list \
     [list {{tail vin} psense} $tail_scaled_units] \
     [list {{psense vin} psense} $psense_units]]]
 set sd3_row [centroid [list \
     [list {{n1 vin} sd3} $md4_units] \
-    {{{sd3 vin} sd3} 1}]]
+    {{{sd3 vin} sd3} 1} \
+    {{{upb vin} upb} 1} \
+    {{{upth vin} upb} 1}]]
 set row [mos_row pfet 8 1 1 $psense_row]
 lappend row [mos_item pfet 8 1 1 {pceil pceil_mid} pceil] [tap_item pfet 8]
 lappend strips [list pfet [concat $row [lrange [mos_row pfet 4 1 1 $sd3_row] 1 end]]]
