@@ -38,7 +38,7 @@ build/generated/pumreg_nosre.spice: scripts/make_nosre.py spice/pumreg.spice spi
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := pumreg_driver
+LAYOUTS := pumreg_driver pumreg_ea
 
 layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%.spice)
 
