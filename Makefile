@@ -6,7 +6,7 @@ CORNER ?= tt_2v8_27C
 BENCHES := function loadstep loadstep_nosre psrr stb driver_stb iq accuracy dropout startup
 GENERATED := spice/pumreg_cout.spice spice/generated/pumreg_nosre.spice
 
-.PHONY: typ corners test unit generated regenerate layout extract clean
+.PHONY: typ corners cells test unit generated regenerate layout extract clean
 
 # every bench at one corner; missed rows are printed, and only a bench that could not run fails
 typ: generated
@@ -19,8 +19,12 @@ typ: generated
 corners: generated
 	$(SIGNOFF) run $(CONFIG)
 
+# the drawn cells, each signed off alone (drc, lvs, pex and its own row)
+cells: layout
+	for cell in $(LAYOUTS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
+
 # what CI runs
-test: unit corners
+test: unit cells corners
 
 unit:
 	python3 -m pytest -q tests
