@@ -1,15 +1,22 @@
-* worst output error at the ends and middle of input 2.2 to 3.3 V and load 0.05 to 5 mA
+* worst output error over input 2.2 to 3.3 V and load 0.05 to 5 mA
+
+* Newton gets 200 iterations a point, since 50 failed at one point of some samples and the
+* fallback settled elsewhere (vout at -3.8 V)
+.option itl2=200
 
 .control
 set noaskquit
 set num_threads=1
 
-* input steps inside load steps, three by three
+* load in eleven steps inside three input steps
+* Small load steps carry each point's solution into the next one. A sweep with the load in
+* three steps landed on a false point (1.10 V at 2.2 V and 2.5 mA in one sample).
+let load_from = 50u
+let load_step = 0.495m
+let load_points = 11
 let supply_from = 2.2
 let supply_step = 0.55
-let load_from = 50u
-let load_step = 2.475m
-dc vsupply $&supply_from 3.3 $&supply_step iload $&load_from 5m $&load_step
+dc iload $&load_from 5m $&load_step vsupply $&supply_from 3.3 $&supply_step
 set sweep_plot = $curplot
 let error_pct = 100*abs(v(vout) - 1.8)/1.8
 let err_pct = vecmax(error_pct)
@@ -23,9 +30,9 @@ let ea_spread_mv = vecmax(ea_input) - vecmin(ea_input)
 * the worst point again, settled in a transient from its own operating point
 let index = vector(length(error_pct))
 let worst_index = vecmax((error_pct ge err_pct)*index)
-let worst_row = floor(worst_index/3)
-let worst_supply = supply_from + supply_step*(worst_index - 3*worst_row)
-let worst_load = load_from + load_step*worst_row
+let worst_row = floor(worst_index/load_points)
+let worst_load = load_from + load_step*(worst_index - load_points*worst_row)
+let worst_supply = supply_from + supply_step*worst_row
 let worst_vout = v(vout)[worst_index]
 alter vsupply dc = $&worst_supply
 alter iload dc = $&worst_load

@@ -1,5 +1,8 @@
 * output shift from 2.5 V down to 2.1 V input
 
+* Newton gets 200 iterations a point, as in the accuracy bench
+.option itl2=200
+
 .control
 set noaskquit
 set num_threads=1
