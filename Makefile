@@ -5,8 +5,10 @@ CONFIG := signoff/pumreg.toml
 CORNER ?= tt_2v8_27C
 BENCHES := function loadstep loadstep_nosre psrr stb driver_stb iq accuracy dropout startup
 GENERATED := spice/pumreg_cout.spice spice/generated/pumreg_nosre.spice
+CROSSINGS := ss_3v3_0C,ff_2v2_70C,ff_3v3_0C_rc_high,ss_2v2_70C_rc_low,ss_2v2_0C_rc_low
+CROSSING_BENCHES := function iq dropout startup stb driver_stb
 
-.PHONY: typ corners test unit generated regenerate clean
+.PHONY: typ corners crossings test unit generated regenerate clean
 
 # every bench at one corner; missed rows are printed, and only a bench that could not run fails
 typ: generated
@@ -18,6 +20,14 @@ typ: generated
 # the whole sign-off: every bench at every corner, with mismatch
 corners: generated
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest benches at the crossings of the ranges, outside CI; results go in doc/crossings.md
+crossings: generated
+	@mkdir -p build
+	$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings > build/crossings.log 2>&1; \
+		grep -v '^Not a sign-off' build/crossings.log; \
+		if grep -q '; see ' build/crossings.log; then echo "crossings: a bench could not run, see above"; exit 1; fi
 
 # what CI runs
 test: unit corners
