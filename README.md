@@ -124,13 +124,21 @@ another corner. The targets `layout`, `extract`, `post`, `model-check`, `datashe
 `sweep-psrr` of the specification come later, with the drawn core, the real-number model and
 the datasheet; they are listed in signoff/pending until then.
 
+`make crossings` runs the shortest bench of each block at the crossings of the ranges (slow and
+cold at 3.3 V, fast and hot at 2.2 V, passives against transistors) through bench/crossings.toml.
+It is kept out of signoff/ so that CI does not run it, and its results are in doc/crossings.md.
+
+The planted faults are patches in tests/faults, applied by the sign-off to a copy: an open
+start-up kick (fails the startup row) and a cut SRE sense path (Mn and Mp never fire, which fails
+the Mn turn-on row). Neither counts yet, because both rows still fail on the circuit itself.
+
 ## Files
 
 | Path | Content |
 |---|---|
 | spice/ | One hand-written subcircuit a block, the top level pumreg.spice, and generated netlists (output capacitor, no-SRE variant) |
-| bench/ | Plain ngspice testbenches and their measurement includes |
+| bench/ | Plain ngspice testbenches, their measurement includes, and the crossings configuration |
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | scripts/ | Generators of the netlists in spice/ that are not hand-written |
-| tests/ | Known-answer tests of the measurements, on decks in tests/cases |
-| doc/ | Design notes and the design review table |
+| tests/ | Known-answer tests of the measurements, on decks in tests/cases, and the planted faults in tests/faults |
+| doc/ | Design notes, the design review table and the crossings results |
