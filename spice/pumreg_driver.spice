@@ -220,14 +220,15 @@ cw_n2 n2 vss 5f
 cw_upb upb vss 5f
 
 * up-step boost
-* A 5.4 pF MIM from vout pulls on the Mud diode, which rests at one bias unit. Its copy Muc
+* A 5.4 pF MIM from vout pulls on the Mud diode (top plate on upb, so that the bottom plate's
+* capacitance to the substrate sits on vout), which rests at one bias unit. Its copy Muc
 * is compared with two units, so upth stays low and Mun off until vout falls faster than about
 * 0.1 V/us, which only a load step does. Mun then pulls out down at once, without waiting for
 * the EA and the pair, and lets go as soon as the pass current has caught up with the load.
 * Mun at W = 8 um rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
-xcup1 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcup2 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcup3 vout upb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcup1 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcup2 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcup3 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xud upb upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xurest upb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -247,8 +248,8 @@ xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * on equal isense/3 limits, so the boost can only act from a heavy load, where a release starts,
 * and a fast rise of vout at light load (the bounce after an up step) can't pull in to vin.
 * At rest Mbp and Mb carry leakage only.
-xcboost1 vout boost sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcboost2 vout boost sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost1 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost2 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
