@@ -11,14 +11,14 @@ CROSSING_BENCHES := function iq dropout startup stb driver_stb loadstep
 .PHONY: typ corners cells crossings test unit generated regenerate layout extract clean
 
 # every bench at one corner; missed rows are printed, and only a bench that could not run fails
-typ: generated
+typ: generated layout
 	@mkdir -p build/typ
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) > build/typ/sim.log 2>&1; \
 		grep -v '^Not a sign-off' build/typ/sim.log; \
 		if grep -q '; see ' build/typ/sim.log; then echo "typ: a bench could not run, see above"; exit 1; fi
 
 # the whole sign-off: every bench at every corner, with mismatch
-corners: generated
+corners: generated layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the drawn cells, each signed off alone (drc, lvs, pex and its own row)

@@ -9,22 +9,33 @@ Section III. Its drive devices Mp and Mn are off at rest and move the gate at hu
 microamperes while the driver's input pair is out of balance.
 
 ```
- vref (1.2 V)                                                      vin (2.2 to 3.3 V)
-   |                                                                 |
- +-v------------+  ea_out  +---------------------+   gate   +--------v----+
- | pumreg_ea    |--------->| pumreg_driver       |--------->| pumreg_pass |--+--> vout (1.8 V)
- | NMOS folded  |    |     | PMOS-input mirror   |<-isense--| 5 mm PMOS + |  |
- | cascode      |    |     | amplifier, gate =   |          | 1/100 copy  |  = 500 pF MIM
- +--^------^----+    |     | ea_out + 0.5 V, SRE |          +-------------+  |
-    |      |        16 pF  +---------------------+                           |
-    |      |       + 11 k to vin                                             |
-    |      +-- comp (EA cascode source) <-- Cc 5.5 pF ---------------------------+
-    | fb = vout / 1.5                                                        |
- +--+------------------------------------------------------------------------+-+
- | pumreg_divider, res_high_po, two units over four                           |
- +----------------------------------------------------------------------------+
+ vref (1.2 V)                                                        vin (2.2 to 3.3 V)
+   |                                                                   |
+ +-v-------------+  ea_out  +-----------------------+   gate   +-------v-----+
+ | pumreg_ea     |--------->| pumreg_driver         |--------->| pumreg_pass |--+--> vout (1.8 V)
+ | NMOS folded   |    |     | PMOS-input mirror     |<-isense--| 5 mm PMOS + |  |
+ | cascode,      |    |     | amplifier, gate =     |          | sense copy  |  = 500 pF MIM
+ | class-AB Cc   |    |     | ea_out + 0.36 V, SRE, |          +-------------+  |
+ +--^--^-----^---+    |     | up-step and release   |<------------ vout -------+
+    |  |     |      7.2 pF  | boosts                |                          |
+    |  |     |    + 6.4 k   +-----------------------+                          |
+    |  |     |     to vin                                                      |
+    |  |     +-- fold_out (PMOS cascode source) <-- Cc_p 3.6 pF -----------------+
+    |  +-------- comp (NMOS cascode source) <------ Cc_n 7.2 pF -----------------+
+    | fb = vout / 1.5                                                          |
+ +--+--------------------------------------------------------------------------+-+
+ | pumreg_divider, res_high_po, two units over four                             |
+ +------------------------------------------------------------------------------+
  pumreg_bias (beta multiplier with start-up) gives nb, pb, ncas, pcas to the EA and driver
 ```
+
+The EA and the driver are the drawn core, laid out in Magic Tcl from the kit's device generators
+(layout/). Each is signed off on its own (signoff/pumreg_ea.toml, signoff/pumreg_driver.toml:
+DRC, LVS, extraction and one row), and the whole sign-off simulates the extracted EA.
+
+| pumreg_ea | pumreg_driver |
+|---|---|
+| ![pumreg_ea layout](doc/pumreg_ea.png) | ![pumreg_driver layout](doc/pumreg_driver.png) |
 
 ## Results
 
@@ -107,8 +118,9 @@ carry no DC current.
 
 ## Using it
 
-We need these tools on the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 with
-pytest, GNU make, and `signoff`, the sign-off command. The last line that `signoff run` prints is
+We need these tools on the machine: ngspice 45, Magic, the sky130A PDK under $PDK_ROOT, Python 3
+with pytest (and the klayout module in $PYTHON_EXE for the layout pictures), GNU make, and
+`signoff`, the sign-off command. The last line that `signoff run` prints is
 its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending.
 
@@ -116,21 +128,24 @@ Two commands set up and check a fresh checkout:
 
 ```
 make typ     # every bench at tt_2v8_27C through signoff sim, figures in build/typ/sim.log
-make test    # measurement tests, then the whole signoff run at every corner (what CI runs)
+make test    # measurement tests, the drawn cells, then the whole signoff run (what CI runs)
 ```
 
 `make corners` runs the sign-off alone, and `CORNER=ss_2v2_0C make typ` runs the benches at
-another corner. The targets `layout`, `extract`, `post`, `model-check`, `datasheet` and
-`sweep-psrr` of the specification come later, with the drawn core, the real-number model and
-the datasheet; they are listed in signoff/pending until then.
+another corner. `make layout` draws both cells into build/layout, `make extract` extracts them,
+and `make cells` signs each off alone. The targets `post`, `model-check`, `datasheet` and
+`sweep-psrr` of the specification come later, with the real-number model and the datasheet;
+they are listed in signoff/pending until then.
 
 `make crossings` runs the shortest bench of each block at the crossings of the ranges (slow and
 cold at 3.3 V, fast and hot at 2.2 V, passives against transistors) through bench/crossings.toml.
 It is kept out of signoff/ so that CI does not run it, and its results are in doc/crossings.md.
 
 The planted faults are patches in tests/faults, applied by the sign-off to a copy: an open
-start-up kick (fails the startup row) and a cut SRE sense path (Mn and Mp never fire, which fails
-the Mn turn-on row). Neither counts yet, because both rows still fail on the circuit itself.
+start-up kick, which must fail the startup row, a cut SRE sense path (no current detection for
+Mn and Mp, and the up-step boost's capacitors off the output), which must fail the load-step
+row, and, in signoff/pumreg_ea.toml, one unit of the EA's input pair drawn on the wrong gate,
+which must fail LVS.
 
 ## Files
 

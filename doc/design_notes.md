@@ -1,42 +1,44 @@
 # pumreg design notes
 
-These notes follow the first cut of the regulator at the typical corner (tt_2v8_27C, schematic).
+These notes follow the regulator from its first cut to the class-AB loop, at the typical corner
+(tt_2v8_27C, schematic) unless a figure says otherwise.
 Each block has its sizing reasons beside its devices in spice/; here we keep what a netlist
 can't say: how the numbers were reached, and every design failure met on the way with its
 cause and fix. Figures quote the run that made them.
 
 ## Loop and compensation
 
-The loop runs vout, divider (fb = vout / 1.5), EA, ea_out, driver (gate = ea_out + 0.5 V),
+The loop runs vout, divider (fb = vout / 1.5), EA, ea_out, driver (gate = ea_out + 0.36 V),
 pass device, vout. The pass device's transconductance spans 1.0 mS at 0.05 mA to 62 mS at 5 mA
 (DC sweep of pumreg_pass at tt, vout held at 1.8 V), so with 500 pF on the output the output
 pole moves from 0.3 MHz to 20 MHz with load.
 
-Cc (5.5 pF) runs from vout to `comp`, the source of the EA's output-side NMOS cascode, not to
-ea_out. Its current reaches ea_out through that cascode, which makes the compensation current
-a current gain rather than a capacitive divider, and leaves ea_out with capacitance to vin
-only, so that ea_out, and the gate with it, follow the supply. ea_out carries 16 pF to vin
-behind 11 kOhm: the capacitor damps the minor loop through Cc, the driver and the pass device,
-and the resistor gives back the phase that it costs at light load.
+The compensation is a class-AB current buffer. Cc_n (7.2 pF) runs from vout to comp, the
+source of the EA's output-side NMOS cascode, and Cc_p (3.6 pF) to fold_out, the source of the
+PMOS cascode. A fall of vout pulls comp down, the NMOS cascode turns harder on and pulls ea_out
+down with it, without waiting for the EA's 0.5 uA tail; a rise pushes fold_out up and the PMOS
+cascode lifts ea_out. fold_ref carries a 3.6 pF capacitor to vss so that both fold branches see
+the same capacitance at 10 kHz, and comp, fold_out and fold_ref each carry 1.8 pF behind
+11 kOhm to damp the current buffer. ea_out carries 7.2 pF to vin behind 6.4 kOhm, which damps
+the minor loop through Cc_n, the driver and the pass device. The fold current is about 2 uA a
+side, twice the first cut's, because the cascodes' gm sets the current buffer's pole.
 
-The values came from a grid of 27 runs (Cc 4.5, 5.6 and 7 pF; 8, 12 and 16 pF; 8, 11 and
-15 kOhm) of stb and psrr at typical with ideal capacitors and the driver's SRE part removed.
-The corners of that grid trade light-load against heavy-load margin through the resistor:
+The driver adds two dv/dt paths on top of its current-detection SRE. The up-step boost (5.4 pF
+from vout onto a PMOS diode, its copy compared with two bias units) switches Mun on while vout
+falls faster than about 0.1 V/us and pulls the gate down at once. The release boost (3.6 pF from
+vout onto an NMOS diode biased from isense) lifts ea_out while vout rises fast from a heavy load.
+A start-up pull of 2 uA on ea_out, held only while the soft-start latch is unset, lets vout rise
+faster than the EA's tail over Cc allows.
 
-| Cc | C to vin | R | PM 0.05 / 0.5 / 5 mA (deg) | PSRR 10 kHz / 1 MHz (dB) |
-|---|---|---|---|---|
-| 5.6 pF | 16 pF | 8 kOhm | 46 / 53 / 54 | 52.6 / 15.4 |
-| 5.6 pF | 16 pF | 11 kOhm | 50 / 59 / 50 | 52.6 / 16.8 |
-| 5.6 pF | 16 pF | 15 kOhm | 54 / 63 / 43 | 52.7 / 18.3 |
-| 5.6 pF | 8 pF | 11 kOhm | 44 / 36 / 42 | 55.3 / 25.1 |
-
-With the kit's MIM capacitors and resistor in place, `signoff sim signoff/pumreg.toml stb
---corner tt_2v8_27C` gave 50.1, 57.8 and 50.7 degrees at 0.05, 0.5 and 5 mA.
+With the kit's devices, `signoff sim signoff/pumreg.toml stb --corner tt_2v8_27C` with the EA
+extracted (commit 1c55b1b) gave 59.1, 53.6 and 57.6 degrees at 0.05, 0.5 and 5 mA, and 58.2 to
+61.5 degrees at 1 to 2 mA.
 
 ## Load-step attempts
 
-The load step (0.05 to 5 mA and back, 100 ns edges, at most 180 mV) is not met. Each attempt
-below is a run at typical on the schematic unless it says otherwise.
+The load step is 0.05 to 5 mA and back, with 100 ns edges, at most 180 mV. The first circuit
+missed it by five times. Its attempts come first, and each is a run at typical on the schematic
+unless it says otherwise.
 
 | Attempt | Excursion | What limited it |
 |---|---|---|
@@ -63,6 +65,33 @@ in that window: more standing current in the EA's output branch (about 15 uA of 
 budget is unused), a driver whose Mn fires on the first tens of millivolts, and a booster held
 off until the soft start has finished. Those change the EA, the driver and the compensation, so
 they go through the design review first.
+
+### Class-AB loop
+
+The class-AB loop was sized in scratch ngspice runs of copies of the netlist with the benches'
+nodesets (up-step dip, release peak and stb at 0.05, 0.5, 1, 2 and 5 mA). Each line below is one
+recorded variant, with the up-step dip in mV.
+
+| Variant | tt_2v8_27C | ss_2v2_70C | What it showed |
+|---|---|---|---|
+| 5. Class-AB buffer, 7.2 pF on ea_out behind a fixed 14 kOhm, Mn detector fed straight from a quarter of M1 | 294 | 714 | the ss corners saturate: at 5 mA and 2.2 V the gate needs 1.13 V, and with the 0.5 V shift ea_out had to reach 0.63 V, the floor of the EA output |
+| 5a. As 5 with the shift cut to 0.36 V | 296 | 444 | ss_2v2_70C rings at about 10 MHz for 0.4 us; the minor loop has 44.6 degrees at 5 mA there |
+| 5b. As 5a with Mn at a half and a quarter of its width | 310, 324 | 542, 580 | the ringing is not Mn's: it stays with a tiny Mn |
+| 5c. As 5a with the fold current doubled | 244 | 490 | light-load margin rises from 52 to 67 degrees, but 5 mA falls to 40 and 29 degrees |
+| 5d. As 5c with 6.4 kOhm behind the ea_out capacitor (28 kOhm, 3.2 kOhm and 1.3 kOhm also run) | 295 | 344 | 6.4 kOhm gives the best 5 mA margin (58 and 51 degrees); 28 kOhm left 21 degrees, 1.3 kOhm 33 |
+| 5e. As 5d with Cc_n at 10.8 pF | 277 | 323 | the driver lags: ea_out moves 170 mV in 60 ns but the gate only 50 mV, on the class-A current of the pair's tail |
+| 5f. As 5e with n2 pre-biased 30 mV closer to Mn's threshold | 270 | 319 | little gain; Mn still waits for the pair |
+| 6. As 5d with the up-step boost (1.8 pF, Mun w = 4 um) | 159 | 182 | the gate moves within 20 ns; the other corners 145 to 158 mV |
+| 6a. As 6 with 3.6 pF, 5.4 pF and 7.2 pF | 162.5, 157.5, not run | 181.5, 175.2, 172.0 | kept 5.4 pF; the release peak is 1.95 to 1.97 V and the margin at least 49 degrees at every corner |
+| 6b. As 6a with Mun at w = 6 um or l = 0.5 um, or at w = 8 um | 161, 158 | 776, 458, 1042 | a stronger Mun rings at ss_2v2_70C against the release boost |
+| 6c. As 6a with Mun driven through a diode (proportional, 4 to 16 times) | 212 to 234 | 237 to 281 | a proportional drive is too weak; Mun must switch |
+| 6d. As 6a with the threshold raised to three or four units | 186, 212 | 212, 264 | the boost earns most of its gain at low rates, so the threshold stays at two units |
+| 6e. As 6a with the detector diode and copy at w = 2 um l = 0.5 um | 145 | 170 | faster, but see "The up-step boost fired at rest" below |
+
+The schematic load step then met 180 mV at all four corners (157.5 mV at tt_2v8_27C, 175 mV at
+ss_2v2_70C, signoff run on commit 9b619d9), but over 10 mismatch samples at ss_2v2_70C it
+reached 198 mV, and the drawn driver's wiring takes it much further (see "The drawn driver's
+wiring slows the up-step boost").
 
 ## Design failures
 
@@ -110,8 +139,71 @@ vin at about 0.04 V/us into the 16 pF damping capacitor, with vout still at grou
 60 us ea_out and the gate are already at their final values while vout climbs at about
 0.09 V/us; the current through Cc and the EA's cascode was not probed, so that phase's limit
 is inferred, not measured. Both phases run on the EA's own
-microampere currents. Not fixed yet; the startup row is in signoff/pending. At tt_2v8_27C the
-same phases take 10 to 28 us and 28 to 40 us (39.2 us).
+microampere currents. At tt_2v8_27C the same phases take 10 to 28 us and 28 to 40 us (39.2 us).
+The class-AB loop's start-up pull fixed it (below).
+
+### The up-step boost made the start-up overshoot
+
+During the supply ramp the bias is not up, so the boost's threshold units carry nothing, while
+the ramp pulls current through the boost capacitor. Mun held the gate at ground and vout
+followed vin to 2.39 V (startup at tt_2v8_27C, start-up peak row). A device on upth gated by
+the soft start's busy now holds Mun off until the latch sets.
+
+### Start-up took 60 us through Cc
+
+With Mun held off during start-up, vout rose at the EA's tail over Cc_n and Cc_p, about
+0.05 V/us, and took 59.5 us at tt_2v8_27C and over 60 us at ss_2v2_0C (startup, scratch runs).
+The earlier class-AB variant without the boost read the same 60 us. A 2 uA pull on ea_out while
+busy is set brought it to 24 us at tt and 34 us at ss_2v2_0C.
+
+### The up-step boost fired at rest
+
+With the detector diode and its copy at w = 2 um l = 0.5 um (variant 6e), the copy's drain sits
+near vin while the diode's sits at one Vgs, and the short channel's drain-induced barrier
+lowering lifted the copy above the two-unit threshold at rest. Mun then held the gate low: the
+whole signoff run lost regulation in iq and loadstep samples, and supply rejection at 1 MHz fell
+to 8 dB at ff_3v3_0C. The pair went back to w = 4 um l = 1 um.
+
+### The drawn driver's wiring slows the up-step boost
+
+The first drawing of pumreg_driver (signoff extract) puts 165 fF of wiring on upb and 85 fF on
+upth, against 5 fF and none in the schematic. With each net's extracted total put to vss in the
+schematic, the load step at ss_2v2_70C rose from 177 mV to 332 mV. Upb and upth alone took it to
+310 mV; the pair and mirror nets alone to 216 mV; n1, n2 and the boost nets changed nothing.
+Even 20 fF on upb and upth gave 231 mV. Pre-biasing upth through a diode (w = 8 and 16 um)
+brought that back to 186 and 198 mV but left Mun with 0.5 to 1.9 uA at rest and the release peak
+at 1.98 to 1.99 V, so it was not kept.
+
+### A DC sweep point landed on a false point
+
+In the accuracy bench, one point of some mismatch samples (2.2 V, 2.525 mA) failed Newton's 50
+iterations and ngspice's transient fallback settled at vout = 1.10 V, and in another sample at
+-3.8 V. Solving each point from the nodesets failed the same way, and a sweep with the load in
+eleven steps still failed at that point. With 200 iterations a point (.option itl2) every run of
+120 converged (signoff sim accuracy at the four corners, worst 1.80 % at ss_2v2_70C).
+
+### The EA's offset tripped the regulation check
+
+Doubling the fold current doubled the fold devices' share of the EA offset, and samples reached
+19 to 25 mV on the EA input, over the 12 mV that the regulation check allowed. The accuracy
+bench now judges the spread of the EA input across its sweep (12 mV), which a real offset does
+not move, and iq holds the EA input to 36 mV, the 3 % limit at fb.
+
+### The driver's own margin at 5 mA
+
+driver_stb reads 44.3 degrees at tt_2v8_27C and 5 mA (the driver loop alone, broken at its
+feedback pin). It was 44.3 degrees already on the first class-AB variant. Attempts: six
+load-scaled tail units instead of nine gave 47.2 degrees but raised the ss_2v2_70C up-step dip to
+199 mV and cut the 0.5 mA loop margin at ff_3v3_0C to 42.8 degrees; seven and eight units put the
+driver loop's crossing at 125 kHz (-91 degrees); twice the shift bypass capacitor gave 40.1
+degrees and half of it 39.8 degrees. The row stays open.
+
+### Mn and Mp no longer fire
+
+In the class-AB loop the gate follows ea_out closely enough that the pair's imbalance never
+reaches the detectors' 2:1 and 4:3 thresholds: sre_n_on_ns and sre_p_on_ns print their sentinel
+at all four corners, and the SRE's effect on the excursion (330 mV without the SRE part, 157 mV
+with it, at typical) comes from the up-step boost. The Mn turn-on row stays open.
 
 ### Error amplifier
 
