@@ -45,26 +45,32 @@ set up_cap_units 3
 set uth_units 2
 set sspull_units 4
 
-# MIM columns: name top bottom side units
-set caps [list \
-    {cshift outsense shift 30 1} \
-    [list cboost vout boost 30 $boost_cap_units] \
-    [list cup vout upb 30 $up_cap_units] \
-    {cbusy busy vin 10 1} \
-    {cen enable vss 5 1}]
+# MIM groups: top bottom side units
+set up_caps [list upb vout 30 $up_cap_units]
+set other_caps [list {outsense shift 30 1} [list boost vout 30 $boost_cap_units] {busy vin 10 1} \
+    {enable vss 5 1}]
 
 set ports {vin vss vout in out outsense isense psense fb vref nb pb}
 
+# nets whose trunks go nearest the devices, most sensitive first
+set near_nets {tail da2 da1 shift in out pmir n1 n2 boost bth}
+
+# The up-step detector nets stay off the channel. Their trunks run over their own rows at
+# the bottom of the cell, where there is no other met3.
+set local_nets {upb upth}
+
 # layout pitches (um)
-set device_gap 1.5
+set device_gap 1.0
 set cap_gap 3.0
 set res_pitch 3.0
 set track_pitch 1.0
-set trunk_pitch 1.2
+set trunk_pitch 2.0
 set gap_margin 1.0
 set cap_margin 2.0
+set top_pin_x 1.25
 set pair_unit_fingers 2
 set mb_fingers 4
+set sd_metal 2.0
 
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
@@ -72,12 +78,19 @@ cd $out_dir
 
 # Generators
 
+# Wide fingers get met1 over the lowest sd_metal um of their contacts only, where the stubs
+# leave. Full-length met1 on the 25 um fingers of the pair put about a quarter of the tail
+# and da2 capacitance between neighbouring strips, and li carries these currents well enough.
 proc mos_cell {type w l nf} {
-    global generated
+    global generated sd_metal
     set key "$type $w $l $nf"
     if {![info exists generated($key)]} {
+        set cover 100
+        if {$w > 2 * $sd_metal} {
+            set cover +[expr {int(ceil(100.0 * $sd_metal / $w))}]
+        }
         set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_g5v0d10v5 \
-            w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
+            w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 viasrc $cover viadrn $cover]
     }
     return $generated($key)
 }
@@ -253,20 +266,42 @@ proc place_res {cell seg segments x y} {
     }
 }
 
-# The top plate leaves upward on met4 and the bottom plate downward on met3. Track pads
-# on met3 keep cap_margin from the plates, because capm.11 wants 1.34 um to other met3.
-proc cap_item {top bottom side} {
-    set width [expr {$side + 1.86}]
+# A group of equal MIMs side by side. The top plates are tied on met5 just above the group,
+# because the generator brings every bottom plate up to met4 along its right edge. Only the
+# first unit's top plate leaves upward, at its left edge, so a detector node gets one short
+# pin. Every bottom plate leaves downward on met3. Track pads on met3 keep cap_margin from
+# the plates, because capm.11 wants 1.34 um to other met3.
+proc cap_item {top bottom side {count 1}} {
+    global cap_gap top_pin_x
+    set unit [expr {$side + 1.86}]
+    set width [expr {$count * $unit + ($count - 1) * $cap_gap}]
     set height [expr {$side + 0.4}]
-    set xc [expr {$width / 2.0}]
-    set pins [list [list $bottom $xc 0.3 below m3] \
-        [list $top [expr {$xc - 0.73}] [expr {$height - 0.7}] above m4]]
+    set pins {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend pins [list $bottom [expr {$k * ($unit + $cap_gap) + $unit / 2.0}] 0.3 below m3]
+    }
+    lappend pins [list $top $top_pin_x [expr {$height - 0.7}] above m4]
     return [dict create width $width height $height pins $pins \
-        draw [list place_cap [cap_cell $side] $width $height]]
+        draw [list place_cap [cap_cell $side] $unit $height $count]]
 }
 
-proc place_cap {cell width height x y} {
-    place $cell [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+proc place_cap {cell unit height count x y} {
+    global cap_gap top_pin_x
+    for {set k 0} {$k < $count} {incr k} {
+        place $cell [expr {$x + $k * ($unit + $cap_gap) + $unit / 2.0}] [expr {$y + $height / 2.0}]
+    }
+    if {$count > 1} {
+        set tie_y [expr {$y + $height + 1.0}]
+        for {set k 0} {$k < $count} {incr k} {
+            set stub_x [expr {$x + $k * ($unit + $cap_gap) + $top_pin_x}]
+            if {$k > 0} {
+                rect metal4 [expr {$stub_x - 0.3}] [expr {$y + $height - 1.0}] [expr {$stub_x + 0.3}] $tie_y
+            }
+            via4 $stub_x $tie_y
+        }
+        rect metal5 [expr {$x + $top_pin_x - 0.8}] [expr {$tie_y - 0.8}] \
+            [expr {$x + ($count - 1) * ($unit + $cap_gap) + $top_pin_x + 0.8}] [expr {$tie_y + 0.8}]
+    }
 }
 
 # Painting
@@ -299,31 +334,45 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
 # Strips, bottom to top
 # Every terminal drops a vertical stub into the gap beside its strip and lands on a met2
-# track of its net, and tracks run west to met3 trunks in a channel along the left edge.
+# track of its net, and tracks run west to met3 trunks in a channel along the left edge
+# (except those of local_nets).
 # Stubs of the strip below and the strip above stay in their own half of a gap, so only
-# different layers ever cross. NMOS strips come first and PMOS strips after them under
-# one n-well.
+# different layers ever cross. Every run of PMOS strips shares one n-well.
 
 set strips {}
 
-# SRE, soft start, the floor follower, start-up pull and Mun
+# up-step boost at the bottom edge, on top of its own capacitors, so that upb and upth stay local
+lappend strips [list cap [list [cap_item {*}$up_caps]]]
+set up_row [mos_row nfet 2 4 1 [centroid [list \
+    [list {{upth vss} nb} $uth_units] \
+    {{{upb vss} nb} 1}]]]
+lappend strips [list nfet [concat [lrange [mos_misc nfet {
+    {4 1 {out vss} upth}
+    {2 0.5 {upth vss} busy}}] 0 end-1] $up_row]]
+lappend strips [list pfet [mos_row pfet 4 1 1 {{{upb vin} upb} {{upth vin} upb}}]]
+
+# Mn and its floor follower, start-up pull, soft start, with the pair's nets nearest the trunks
 lappend strips [list nfet [mos_misc nfet [list \
+    {2 0.5 {in sspull} busy} \
+    [list $mn_w 0.5 {out vss} n2] \
+    {0.5 1 {n2 vss} n2} \
+    {2 0.5 {n2 vss} busy} \
+    {2 1 {vin n2} nfloor} \
+    {8 1 {nfloor nfloor_mid} nfloor} \
+    [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
     {8 0.5 {psense cnv} enable} \
     {8 1 {busy sstail} fb} \
     {1 8 {ssref sstail} vref} \
     {2 1 {enable vss} busy} \
-    {2 1 {busy vss} enable} \
-    {0.5 1 {n2 vss} n2} \
-    [list $mn_w 0.5 {out vss} n2] \
-    {2 0.5 {n2 vss} busy} \
-    {8 1 {nfloor nfloor_mid} nfloor} \
-    [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
-    {2 1 {vin n2} nfloor} \
-    {2 0.5 {in sspull} busy} \
-    {2 0.5 {upth vss} busy} \
-    {4 1 {out vss} upth}]]]
+    {2 1 {busy vss} enable}]]]
 
 # isense copies and the boost detector
 set isense_row [centroid [list \
@@ -340,10 +389,8 @@ set nb_row [centroid [list \
     [list {{lim1 vss} nb} $lim_units] \
     [list {{shift vss} nb} $shift_units] \
     [list {{sspull vss} nb} $sspull_units] \
-    [list {{upth vss} nb} $uth_units] \
     {{{sstail vss} nb} 1} \
-    {{{pceil vss} nb} 1} \
-    {{{upb vss} nb} 1}]]
+    {{{pceil vss} nb} 1}]]
 lappend strips [list nfet [mos_row nfet 2 4 1 $nb_row]]
 
 # Ma2 with its copies, then Ma1 with its copies
@@ -383,15 +430,13 @@ set mirror_row [centroid [list \
     [list {{out vin} pmir} $mpu_units]]]
 lappend strips [list pfet [mos_row pfet 8 2 1 $mirror_row]]
 
-# psense tail and diode, then the Md3 mirror and the up-step detector
+# psense tail and diode, then the Md3 mirror
 set psense_row [centroid [list \
     [list {{tail vin} psense} $tail_scaled_units] \
     [list {{psense vin} psense} $psense_units]]]
 set sd3_row [centroid [list \
     [list {{n1 vin} sd3} $md4_units] \
-    {{{sd3 vin} sd3} 1} \
-    {{{upb vin} upb} 1} \
-    {{{upth vin} upb} 1}]]
+    {{{sd3 vin} sd3} 1}]]
 set row [mos_row pfet 8 1 1 $psense_row]
 lappend row [mos_item pfet 8 1 1 {pceil pceil_mid} pceil] [tap_item pfet 8]
 lappend strips [list pfet [concat $row [lrange [mos_row pfet 4 1 1 $sd3_row] 1 end]]]
@@ -405,41 +450,32 @@ set pb_row [centroid [list \
     {{{bth vin} pb} 1}]]
 lappend strips [list pfet [mos_row pfet 4 4 1 $pb_row]]
 
-# soft start, Mp and its ceiling, release boost
+# release boost, Mp and its ceiling, soft start
 lappend strips [list pfet [mos_misc pfet [list \
+    [list [expr {$mb_w / double($mb_fingers)}] 0.5 [finger_strips in vin $mb_fingers] bth] \
+    [list $mp_w 0.5 {out vin} n1] \
+    {1 1 {n1 vin} n1} \
+    {2 1 {n1 vss} pceil} \
+    {2 0.5 {bth vin} bth} \
+    {0.63 1 {bth vin} psense} \
+    {0.42 1 {boost vin} psense} \
+    [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {sstop vin} enable} \
     {2 2 {ssref sstop} ssref} \
     {2 2 {busy sstop} ssref} \
     {2 2 {ssref sstop} ssref} \
-    {1 20 {busy vin} pb} \
-    {1 1 {n1 vin} n1} \
-    [list $mp_w 0.5 {out vin} n1] \
-    [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
-    {2 1 {n1 vss} pceil} \
-    {0.42 1 {boost vin} psense} \
-    {0.63 1 {bth vin} psense} \
-    {2 0.5 {bth vin} bth} \
-    [list [expr {$mb_w / double($mb_fingers)}] 0.5 [finger_strips in vin $mb_fingers] bth]]]]
+    {1 20 {busy vin} pb}]]]
 
-# shift resistor, one chain of equal segments from outsense to shift
-lappend strips [list res [list [res_item outsense shift \
+# shift resistor, one chain of equal segments, with shift at the end nearest the trunks
+lappend strips [list res [list [res_item shift outsense \
     [expr {$shift_res_units * $shift_res_length}] [expr {$shift_res_units * $shift_res_folds}]]]]
 
-# MIM columns side by side, one strip per row of units
-set cap_rows 0
-foreach column $caps {
-    set cap_rows [expr {max($cap_rows, [lindex $column 4])}]
+# the other MIMs in one row
+set row {}
+foreach group $other_caps {
+    lappend row [cap_item {*}$group]
 }
-for {set r 0} {$r < $cap_rows} {incr r} {
-    set row {}
-    foreach column $caps {
-        lassign $column name top bottom side units
-        if {$r < $units} {
-            lappend row [cap_item $top $bottom $side]
-        }
-    }
-    lappend strips [list cap $row]
-}
+lappend strips [list cap $row]
 
 # Nets of each side of each strip, in order of first appearance
 proc side_nets {items side} {
@@ -472,11 +508,97 @@ dict for {net sides} $seen {
     }
 }
 
-set items_x [expr {[llength $trunk_nets] * $trunk_pitch + 3.0}]
-set index 0
+# Rows of every strip, bottom up: base, top and the track of each net on each side
+set y 0.0
+set geometry {}
+set trunk_ys {}
+foreach strip $strips {
+    lassign $strip kind items
+    set below [side_nets $items below]
+    set above [side_nets $items above]
+    set margin [expr {$kind eq "cap" ? $cap_margin : $gap_margin}]
+    set y [expr {$y + $gap_margin}]
+    set base [expr {$y + [llength $below] * $track_pitch + $margin}]
+    set height 0.0
+    foreach item $items {
+        set height [expr {max($height, [dict get $item height])}]
+    }
+    set top [expr {$base + $height}]
+    set track_y {}
+    set i 0
+    foreach net $below {
+        dict set track_y below $net [expr {$base - $margin - $i * $track_pitch - 0.5}]
+        incr i
+    }
+    set i 0
+    foreach net $above {
+        dict set track_y above $net [expr {$top + $margin + $i * $track_pitch + 0.5}]
+        incr i
+    }
+    dict for {side nets} $track_y {
+        dict for {net ty} $nets {
+            dict lappend trunk_ys $net $ty
+        }
+    }
+    lappend geometry [list $base $top $track_y]
+    set y [expr {$top + $margin + [llength $above] * $track_pitch}]
+}
+set cell_top [expr {$y + $gap_margin}]
+
+# Trunk slots: trunks whose spans don't overlap share a slot. The nets that the load step
+# is sensitive to take the slots nearest the devices, then the nets with the most tracks,
+# so that their tracks don't cross the whole channel.
+set span {}
 foreach net $trunk_nets {
-    set trunk_x($net) [expr {0.6 + $index * $trunk_pitch}]
-    incr index
+    if {[dict exists $trunk_ys $net]} {
+        set ys [lsort -real [dict get $trunk_ys $net]]
+        dict set span $net [list [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] [llength $ys]]
+    } else {
+        dict set span $net {0.0 2.0 0}
+    }
+}
+set ranked {}
+foreach net $trunk_nets {
+    if {$net in $local_nets} {
+        continue
+    }
+    set rank [lsearch -exact $near_nets $net]
+    if {$rank < 0} {
+        set rank [llength $near_nets]
+    }
+    lappend ranked [list $net $rank [expr {-[lindex [dict get $span $net] 2]}]]
+}
+set order [lmap entry [lsort -integer -index 1 [lsort -integer -index 2 [lsort -index 0 $ranked]]] {
+    lindex $entry 0
+}]
+set slots {}
+foreach net $order {
+    lassign [dict get $span $net] y1 y2
+    set slot 0
+    foreach taken $slots {
+        set free 1
+        foreach interval $taken {
+            lassign $interval t1 t2
+            if {$y1 < $t2 + $trunk_pitch && $t1 < $y2 + $trunk_pitch} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            break
+        }
+        incr slot
+    }
+    if {$slot == [llength $slots]} {
+        lappend slots {}
+    }
+    lset slots $slot [concat [lindex $slots $slot] [list [list $y1 $y2]]]
+    set trunk_slot($net) $slot
+}
+set slot_count [llength $slots]
+set items_x [expr {$slot_count * $trunk_pitch + 3.0}]
+foreach net $order {
+    set trunk_x($net) [expr {0.6 + ($slot_count - 1 - $trunk_slot($net)) * $trunk_pitch}]
 }
 
 # Top cell
@@ -486,39 +608,16 @@ load pumreg_driver
 snap internal
 units microns
 
-# Place the strips bottom up and collect the tracks
-set y 0.0
-set pmos_boxes {}
+# Place the strips and collect the tracks
+set pmos_runs {}
+set last_kind ""
 set tracks {}
 set cell_right 0.0
-foreach strip $strips {
+foreach strip $strips geometry_row $geometry {
     lassign $strip kind items
-    set below [side_nets $items below]
-    set above [side_nets $items above]
-    set margin [expr {$kind eq "cap" ? $cap_margin : $gap_margin}]
-
-    # track rows below the strip, nearest first
-    set y [expr {$y + $gap_margin}]
-    set base [expr {$y + [llength $below] * $track_pitch + $margin}]
-    set i 0
-    foreach net $below {
-        dict set track_y below $net [expr {$base - $margin - $i * $track_pitch - 0.5}]
-        incr i
-    }
-
-    set height 0.0
-    set x $items_x
+    lassign $geometry_row base top track_y
     set gap [expr {$kind eq "cap" ? $cap_gap : $kind eq "res" ? $res_pitch - 1.4 : $device_gap}]
-    foreach item $items {
-        set height [expr {max($height, [dict get $item height])}]
-    }
-    set top [expr {$base + $height}]
-    set i 0
-    foreach net $above {
-        dict set track_y above $net [expr {$top + $margin + $i * $track_pitch + 0.5}]
-        incr i
-    }
-
+    set x $items_x
     foreach item $items {
         {*}[dict get $item draw] $x $base
         foreach pin [dict get $item pins] {
@@ -545,34 +644,55 @@ foreach strip $strips {
     }
     set cell_right [expr {max($cell_right, $x)}]
     if {$kind eq "pfet"} {
-        lappend pmos_boxes [list $items_x $base $x $top]
+        if {$last_kind ne "pfet"} {
+            lappend pmos_runs {}
+        }
+        lset pmos_runs end [concat [lindex $pmos_runs end] [list [list $base $top [expr {$x - $device_gap}]]]]
     }
-    set y [expr {$top + $margin + [llength $above] * $track_pitch}]
-    set track_y {}
+    set last_kind $kind
 }
-set cell_top [expr {$y + $gap_margin}]
 
-# One n-well over every PMOS strip
-set nwell_x2 0.0
-foreach pmos_box $pmos_boxes {
-    set nwell_x2 [expr {max($nwell_x2, [lindex $pmos_box 2])}]
+# An n-well over every run of PMOS strips
+foreach run $pmos_runs {
+    set well_right 0.0
+    foreach box $run {
+        set well_right [expr {max($well_right, [lindex $box 2])}]
+    }
+    rect nwell [expr {$items_x - 1.0}] [expr {[lindex $run 0 0] - 1.0}] \
+        [expr {$well_right + 1.0}] [expr {[lindex $run end 1] + 0.5}]
 }
-rect nwell [expr {$items_x - 1.0}] [expr {[lindex $pmos_boxes 0 1] - 1.0}] \
-    [expr {$nwell_x2 - $device_gap + 1.0}] [expr {[lindex $pmos_boxes end 3] + 0.5}]
+
+# Local trunks at the middle of their pins, each clear of the ones already placed
+foreach net $local_nets {
+    set xs {}
+    dict for {key pin_xs} $tracks {
+        if {[lindex $key 1] eq $net} {
+            lappend xs {*}$pin_xs
+        }
+    }
+    set x [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    foreach other $local_nets {
+        if {[info exists trunk_x($other)] && abs($x - $trunk_x($other)) < $trunk_pitch} {
+            set x [expr {$trunk_x($other) + $trunk_pitch}]
+        }
+    }
+    set trunk_x($net) $x
+}
 
 # Tracks on met2, each from its trunk to its last pin
 set trunk_span {}
 dict for {key xs} $tracks {
     lassign $key side net ty
     set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.23}]
+    set x2 [expr {[lindex $xs end] + 0.23}]
     if {[info exists trunk_x($net)]} {
-        set x1 [expr {$trunk_x($net) - 0.3}]
+        set x1 [expr {min($x1, $trunk_x($net) - 0.3)}]
+        set x2 [expr {max($x2, $trunk_x($net) + 0.3)}]
         via2 $trunk_x($net) $ty
         dict lappend trunk_span $net $ty
-    } else {
-        set x1 [expr {[lindex $xs 0] - 0.23}]
     }
-    rect metal2 $x1 [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.23}] [expr {$ty + 0.2}]
+    rect metal2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
 }
 
 # Trunks on met3, with the port labels
@@ -604,7 +724,7 @@ foreach {why boxes} [drc listall why] {
     puts "pumreg_driver drc: $why ([llength $boxes])"
 }
 puts "pumreg_driver: [drc list count total] Magic DRC errors,\
-    [format %.1f $cell_right] by [format %.1f $cell_top] um, [llength $trunk_nets] trunks"
+    [format %.1f $cell_right] by [format %.1f $cell_top] um, [llength $trunk_nets] trunks in $slot_count slots"
 gds write pumreg_driver.gds
 save pumreg_driver
 set device_cells {}
