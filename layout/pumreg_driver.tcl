@@ -37,7 +37,7 @@ set lim_units 12
 set mn_w 6
 set mp_w 12
 set mb_w 64
-set boost_cap_units 2
+set boost_cap_units 3
 set floor_wide_w 20
 
 # up-step boost and start-up pull
@@ -355,9 +355,9 @@ set up_row [mos_row nfet 2 4 1 [centroid [list \
     [list {{upth vss} nb} $uth_units] \
     {{{upb vss} nb} 1}]]]
 lappend strips [list nfet [concat [lrange [mos_misc nfet {
-    {4 1 {out vss} upth}
-    {2 0.5 {upth vss} busy}}] 0 end-1] $up_row]]
-lappend strips [list pfet [mos_row pfet 4 1 1 {{{upb vin} upb} {{upth vin} upb}}]]
+    {2 0.5 {out vss} upth}
+    {0.42 0.5 {upth vss} busy}}] 0 end-1] $up_row]]
+lappend strips [list pfet [mos_row pfet 8 1 1 {{{upb vin} upb} {{upth vin} upb}}]]
 
 # Mn and its floor follower, start-up pull, soft start, with the pair's nets nearest the trunks
 lappend strips [list nfet [mos_misc nfet [list \
@@ -457,7 +457,7 @@ lappend strips [list pfet [mos_misc pfet [list \
     {1 1 {n1 vin} n1} \
     {2 1 {n1 vss} pceil} \
     {2 0.5 {bth vin} bth} \
-    {0.63 1 {bth vin} psense} \
+    {0.5 1 {bth vin} psense} \
     {0.42 1 {boost vin} psense} \
     [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {sstop vin} enable} \

@@ -214,10 +214,11 @@ xfloor_top nfloor nfloor nfloor_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=
 xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads of the SRE nets, kept here so they go with it
-cw_n1 n1 vss 5f
-cw_n2 n2 vss 5f
-cw_upb upb vss 5f
+* wire loads of the SRE nets, kept here so they go with it
+cw_n1 n1 vss 70f
+cw_n2 n2 vss 68f
+cw_upb upb vss 25f
+cw_upth upth vss 11f
 
 * up-step boost
 * A 5.4 pF MIM from vout pulls on the Mud diode (top plate on upb, so that the bottom plate's
@@ -225,50 +226,62 @@ cw_upb upb vss 5f
 * is compared with two units, so upth stays low and Mun off until vout falls faster than about
 * 0.1 V/us, which only a load step does. Mun then pulls out down at once, without waiting for
 * the EA and the pair, and lets go as soon as the pass current has caught up with the load.
-* Mun at W = 8 um rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
+* upth must stay small: 11 fF of wiring on it took the up-step dip at ss_2v2_70C from 177 to
+* 209 mV, so Mun is short (less gate) and the unset device is minimum width. Mun above
+* W/L 4 rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
+* The diode and copy at W = 8 um gave 175 mV with the drawn wiring, against 186 mV at 4 um.
 xcup1 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcup2 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcup3 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xud upb upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xud upb upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xurest upb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xuth1 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * soft start holds Mun off, since the bias and the threshold units are not up during the
 * supply ramp, and Mun would hold the gate low and let vout follow vin.
-xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end of slew-rate enhancement
 
 * release boost
-* A 3.6 pF MIM from vout charges the Mbd diode, which rests at isense/57. Its copy Mbc is
-* compared with 1.5 times that rest current plus one bias unit, and the excess flows in
-* Mbp and is copied eight times by Mb into in, which lifts the gate at a release. Mbd and Mbc sit
+* A 5.4 pF MIM from vout charges the Mbd diode, which rests at isense/57. Its copy Mbc is
+* compared with 1.2 times that rest current plus one bias unit, and the excess flows in
+* Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. With 1.5 times
+* and 3.6 pF the drawn wiring on bth let the release reach 2.00 V at ss_2v2_70C. Mbd and Mbc sit
 * on equal isense/3 limits, so the boost can only act from a heavy load, where a release starts,
 * and a fast rise of vout at light load (the bounce after an up step) can't pull in to vin.
 * At rest Mbp and Mb carry leakage only.
 xcboost1 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcboost2 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost3 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc bth boost blim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xblim blim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbfloor1 bth pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbp bth bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* estimated wire loads
-cw_out out vss 30f
-cw_tail tail vss 10f
-cw_da1 da1 vss 10f
-cw_da2 da2 vss 10f
-cw_pmir pmir vss 10f
-cw_shift shift vss 10f
-cw_psense psense vss 10f
-cw_isense isense vss 10f
-cw_boost boost vss 5f
+* wire loads, each net's total from the extraction of the drawn cell (make extract), put to vss
+* The top-level benches read Mn, Mp and Mb by device name, which the extracted netlist
+* renumbers, so this schematic stands in for the drawn driver there. upb, boost and shift
+* leave out the part across their own MIM capacitors.
+cw_out out vss 96f
+cw_in in vss 76f
+cw_tail tail vss 122f
+cw_da1 da1 vss 104f
+cw_da2 da2 vss 133f
+cw_pmir pmir vss 87f
+cw_shift shift vss 106f
+cw_psense psense vss 90f
+cw_isense isense vss 26f
+cw_boost boost vss 75f
+cw_bth bth vss 62f
+cw_busy busy vss 117f
+cw_enable enable vss 108f
 
 .ends pumreg_driver
