@@ -8,7 +8,7 @@ GENERATED := spice/pumreg_cout.spice spice/generated/pumreg_nosre.spice
 CROSSINGS := ss_3v3_0C,ff_2v2_70C,ff_3v3_0C_rc_high,ss_2v2_70C_rc_low,ss_2v2_0C_rc_low
 CROSSING_BENCHES := function iq dropout startup stb driver_stb loadstep
 
-.PHONY: typ corners cells crossings test unit generated regenerate layout extract clean
+.PHONY: typ post corners cells crossings test unit generated regenerate layout extract clean
 
 # every bench at one corner; missed rows are printed, and only a bench that could not run fails
 typ: generated layout
@@ -16,6 +16,15 @@ typ: generated layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) > build/typ/sim.log 2>&1; \
 		grep -v '^Not a sign-off' build/typ/sim.log; \
 		if grep -q '; see ' build/typ/sim.log; then echo "typ: a bench could not run, see above"; exit 1; fi
+
+# the corner benches at one corner on the drawn core, load step first
+# The EA runs extracted; the driver runs as its schematic with its extracted wire loads.
+POST_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),ss_2v2_70C)
+post: generated layout
+	@mkdir -p build/post
+	$(SIGNOFF) sim $(CONFIG) loadstep $(filter-out loadstep,$(BENCHES)) --corner $(POST_CORNER) > build/post/sim.log 2>&1; \
+		grep -v '^Not a sign-off' build/post/sim.log; \
+		if grep -q '; see ' build/post/sim.log; then echo "post: a bench could not run, see above"; exit 1; fi
 
 # the whole sign-off: every bench at every corner, with mismatch
 corners: generated layout

@@ -457,7 +457,7 @@ lappend strips [list pfet [mos_misc pfet [list \
     {1 1 {n1 vin} n1} \
     {2 1 {n1 vss} pceil} \
     {2 0.5 {bth vin} bth} \
-    {0.5 1 {bth vin} psense} \
+    {0.63 1 {bth vin} psense} \
     {0.42 1 {boost vin} psense} \
     [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {sstop vin} enable} \

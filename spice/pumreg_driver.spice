@@ -247,9 +247,9 @@ xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * release boost
 * A 5.4 pF MIM from vout charges the Mbd diode, which rests at isense/57. Its copy Mbc is
-* compared with 1.2 times that rest current plus one bias unit, and the excess flows in
-* Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. With 1.5 times
-* and 3.6 pF the drawn wiring on bth let the release reach 2.00 V at ss_2v2_70C. Mbd and Mbc sit
+* compared with 1.5 times that rest current plus one bias unit, and the excess flows in
+* Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. A threshold of
+* 1.2 times fired at rest in 8 of 360 mismatch runs of iq, so it stays at 1.5 times. Mbd and Mbc sit
 * on equal isense/3 limits, so the boost can only act from a heavy load, where a release starts,
 * and a fast rise of vout at light load (the bounce after an up step) can't pull in to vin.
 * At rest Mbp and Mb carry leakage only.
@@ -261,7 +261,7 @@ xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 p
 xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc bth boost blim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xblim blim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
 xbfloor1 bth pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbp bth bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
