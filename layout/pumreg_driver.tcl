@@ -37,6 +37,7 @@ set lim_units 12
 set mn_w 6
 set mp_w 12
 set mb_w 64
+set mb_fingers 8
 set boost_cap_units 3
 set floor_wide_w 20
 
@@ -53,11 +54,11 @@ set other_caps [list {outsense shift 30 1} [list boost vout 30 $boost_cap_units]
 set ports {vin vss vout in out outsense isense psense fb vref nb pb}
 
 # nets whose trunks go nearest the devices, most sensitive first
-set near_nets {tail da2 da1 shift in out pmir n1 n2 boost bth}
+set near_nets {tail da2 da1 shift in out pmir n1 n2 boost}
 
-# The up-step detector nets stay off the channel. Their trunks run over their own rows at
-# the bottom of the cell, where there is no other met3.
-set local_nets {upb upth}
+# The up-step detector nets and bth stay off the channel. Their trunks run over their own
+# rows, where there is no other met3.
+set local_nets {upb upth bth}
 
 # layout pitches (um)
 set device_gap 1.0
@@ -69,7 +70,6 @@ set gap_margin 1.0
 set cap_margin 2.0
 set top_pin_x 1.25
 set pair_unit_fingers 2
-set mb_fingers 4
 set sd_metal 2.0
 
 set out_dir [file normalize build/layout]
@@ -374,6 +374,13 @@ lappend strips [list nfet [mos_misc nfet [list \
     {2 1 {enable vss} busy} \
     {2 1 {busy vss} enable}]]]
 
+# release boost, right under Mbc in the row above, so that bth stays local
+lappend strips [list pfet [mos_misc pfet [list \
+    [list [expr {$mb_w / double($mb_fingers)}] 0.5 [finger_strips in vin $mb_fingers] bth] \
+    {2 0.5 {bth vin} bth} \
+    {0.5 1 {bth vin} psense} \
+    {4 4 {bth vin} pb}]]]
+
 # isense copies and the boost detector
 set isense_row [centroid [list \
     [list {{isense vss} isense} $isense_units] \
@@ -446,18 +453,14 @@ set pb_row [centroid [list \
     [list {{tail vin} pb} $tail_units] \
     [list {{out vin} pb} $shfeed_units] \
     {{{enable vin} pb} 1} \
-    {{{nfloor vin} pb} 1} \
-    {{{bth vin} pb} 1}]]
+    {{{nfloor vin} pb} 1}]]
 lappend strips [list pfet [mos_row pfet 4 4 1 $pb_row]]
 
-# release boost, Mp and its ceiling, soft start
+# Mp and its ceiling, boost rest, soft start
 lappend strips [list pfet [mos_misc pfet [list \
-    [list [expr {$mb_w / double($mb_fingers)}] 0.5 [finger_strips in vin $mb_fingers] bth] \
     [list $mp_w 0.5 {out vin} n1] \
     {1 1 {n1 vin} n1} \
     {2 1 {n1 vss} pceil} \
-    {2 0.5 {bth vin} bth} \
-    {0.5 1 {bth vin} psense} \
     {0.42 1 {boost vin} psense} \
     [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {sstop vin} enable} \
