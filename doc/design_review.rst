@@ -3,8 +3,11 @@ pumreg design review
 
 The first plan was checked against the specification case by case, by hand calculation, and
 its findings R1 to R12 were fixed in the plan before the first circuit. A second check of the
-plan gave S1 to S3, which we simulated once the blocks existed. The status column says what has
-been run so far; "typical" means the tt_2v8_27C corner on the schematic.
+plan gave S1 to S3, which we simulated once the blocks existed. The review of the first circuit
+gave C1 to C6, and the review of the revised plan (class-AB loop) T1 to T6. The status column
+says what has been run so far; "typical" means the tt_2v8_27C corner, and "the whole sign-off"
+is `signoff run signoff/pumreg.toml` with the EA extracted and the driver as its schematic with
+its extracted wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +118,86 @@ been run so far; "typical" means the tt_2v8_27C corner on the schematic.
      - The sre_rest_current row runs at 0.05, 0.5 and 5 mA with the same 30 samples at
        every corner, and iq prints Mp and Mn apart.
      - sre_rest_current. Fixed; the worst sample carries about 1e-5 uA.
+   * - C1
+     - Load step 997 mV at typical: Cc into the NMOS cascode with 16 pF of damping gives a
+       charge gain of 0.34, and on the release the rising output cuts the cascode off.
+     - blocks load step
+     - Class-AB current buffer (Cc_n into comp, Cc_p into fold_out, 3.6 pF on fold_ref), an
+       up-step boost and a release boost in the driver. The damping resistor is fixed at
+       6.4 kOhm (see T2).
+     - loadstep at four corners and the release peak row. See the results table in the README
+       for the figures of the last whole sign-off; the release and the up step at
+       ss_2v2_70C are the thinnest.
+   * - C2
+     - The SRE changed nothing, and a dead SRE would go unseen.
+     - bench passes a broken circuit
+     - Mn's turn-on row (60 ns) and the fault sre_sense_cut, which cuts every sense path of
+       the SRE part, including the up-step boost's capacitors.
+     - In the class-AB loop Mn and Mp do not fire at any corner, so the Mn row stays open;
+       the up-step boost carries the SRE's effect (351 mV without the SRE part, 157 mV with
+       it, typical). The fault must fail load_step_excursion.
+   * - C3
+     - DC benches accepted false operating points (accuracy, dropout, driver_stb).
+     - bench passes or fails on a wrong state
+     - Every DC and AC bench checks the EA input; accuracy judges the spread of the EA input
+       across its sweep and confirms its worst point with a 20 us transient; nodesets near the
+       regulated point; 200 Newton iterations a point in accuracy and dropout.
+     - tests/cases accuracy_false_point.sp, dropout_false_point.sp, tian_false_point.sp,
+       iq_false_point.sp (all must give no figure). Built and passing.
+   * - C4
+     - Start-up 57.4 us at ss_2v2_0C, the EA slewing 16 pF on 1 uA.
+     - blocks start-up
+     - Class-AB loop plus a 2 uA pull on ea_out while the soft-start latch is unset; Mun is
+       held off during the ramp.
+     - startup and start-up peak at four corners, and the fault startup_open. Met in the
+       whole sign-off (24 to 34 us in scratch runs).
+   * - C5
+     - Ground current over mismatch can exceed 40 uA while the typical row passes.
+     - bench passes a broken circuit
+     - Project row ground_current_mismatch, 30 samples at typical.
+     - Met in the whole sign-off, with under 1 uA of margin in the worst sample (39.3 uA at
+       commit 3d5641b).
+   * - C6
+     - The driver's shift node follows the gate through its bypass, so the gate overshoots.
+     - minor
+     - Bypass kept at 1.8 pF; twice and half of it were run and both lowered the driver's
+       margin at 5 mA (40.1 and 39.8 degrees).
+     - driver_stb. The driver's margin at 5 mA is open (see the design notes).
+   * - T1
+     - The release from 5 mA starts with the damping capacitor on ea_out, so the fast charge
+       gain is about 1.8.
+     - blocks load step at ss_2v2_70C
+     - Release boost, off at rest, on a 5.4 pF MIM from vout.
+     - loadstep at four corners with the release peak row; iq prints Mb's rest current under
+       sre_rest_current. The drawn wiring on bth (62 fF) takes the release to 1.995 V at
+       ss_2v2_70C; a local bth is drawn for it.
+   * - T2
+     - The minor loop is least damped just under a damping trip.
+     - bench passes a broken circuit
+     - No trip and no triode: a fixed 6.4 kOhm behind the ea_out capacitor. A load-tracking
+       triode was tried and left 33 to 40 degrees at 5 mA, and the up-step boost removed the
+       reason for a high resistance at light load.
+     - stb at 0.05, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin and
+       phase_margin_mid_load). Met in the whole sign-off.
+   * - T3
+     - Fold current scaled from the sense copy turns fold mismatch into output error.
+     - blocks vout_accuracy if the lever is used
+     - No fold current comes from the sense copy. The fixed fold current was doubled, which
+       raised the EA offset to about 25 mV at fb in the worst of 30 samples.
+     - accuracy over 30 samples at every corner, worst point confirmed by transient
+       (1.80 % worst at commit 3d5641b).
+   * - T4
+     - A whole run holds hundreds of transients.
+     - minor (CI time)
+     - .ci/run prints the time of the whole run.
+     - The whole sign-off took 833 s of spec time on 8 cores.
+   * - T5
+     - Fold sinks copied from the sense current latch the loop at the supply.
+     - blocks phase_margin, hazard
+     - Not used; every consumer of isense is bounded (driver tail, release boost limits).
+     - startup and dropout at every corner. Met.
+   * - T6
+     - At ff_3v3_0C and 1 mA an NMOS damping switch is nearly off.
+     - blocks phase_margin
+     - No switch: the damping element is a resistor to vin.
+     - stb at 1, 1.5, 2 and 5 mA at ff_3v3_0C. Met in the whole sign-off.

@@ -215,8 +215,8 @@ xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads of the SRE nets, kept here so they go with it
-cw_n1 n1 vss 70f
-cw_n2 n2 vss 68f
+cw_n1 n1 vss 67f
+cw_n2 n2 vss 69f
 cw_upb upb vss 25f
 cw_upth upth vss 11f
 
@@ -270,18 +270,18 @@ xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=
 * The top-level benches read Mn, Mp and Mb by device name, which the extracted netlist
 * renumbers, so this schematic stands in for the drawn driver there. upb, boost and shift
 * leave out the part across their own MIM capacitors.
-cw_out out vss 96f
-cw_in in vss 76f
-cw_tail tail vss 122f
+cw_out out vss 95f
+cw_in in vss 69f
+cw_tail tail vss 121f
 cw_da1 da1 vss 104f
 cw_da2 da2 vss 133f
 cw_pmir pmir vss 87f
-cw_shift shift vss 106f
-cw_psense psense vss 90f
+cw_shift shift vss 104f
+cw_psense psense vss 95f
 cw_isense isense vss 26f
-cw_boost boost vss 75f
-cw_bth bth vss 62f
-cw_busy busy vss 117f
-cw_enable enable vss 108f
+cw_boost boost vss 72f
+cw_bth bth vss 17f
+cw_busy busy vss 116f
+cw_enable enable vss 107f
 
 .ends pumreg_driver

@@ -164,15 +164,35 @@ lowering lifted the copy above the two-unit threshold at rest. Mun then held the
 whole signoff run lost regulation in iq and loadstep samples, and supply rejection at 1 MHz fell
 to 8 dB at ff_3v3_0C. The pair went back to w = 4 um l = 1 um.
 
-### The drawn driver's wiring slows the up-step boost
+### The drawn driver's wiring slows the boosts
 
-The first drawing of pumreg_driver (signoff extract) puts 165 fF of wiring on upb and 85 fF on
+The first drawing of pumreg_driver (signoff extract) put 165 fF of wiring on upb and 85 fF on
 upth, against 5 fF and none in the schematic. With each net's extracted total put to vss in the
-schematic, the load step at ss_2v2_70C rose from 177 mV to 332 mV. Upb and upth alone took it to
-310 mV; the pair and mirror nets alone to 216 mV; n1, n2 and the boost nets changed nothing.
-Even 20 fF on upb and upth gave 231 mV. Pre-biasing upth through a diode (w = 8 and 16 um)
-brought that back to 186 and 198 mV but left Mun with 0.5 to 1.9 uA at rest and the release peak
-at 1.98 to 1.99 V, so it was not kept.
+schematic, the load step at ss_2v2_70C rose from 177 mV to 332 mV. A bisection at ss_2v2_70C
+(scratch runs, one group of nets at its extracted value at a time) found:
+
+| Nets at their extracted wiring | Up-step dip | Release peak |
+|---|---|---|
+| none (the old estimates) | 177 mV | 1.963 V |
+| upth alone, 11 fF | 209 mV | 1.963 V |
+| upb alone, 24 fF | 178 mV | 1.963 V |
+| the pair and mirror nets (in, out, tail, da1, da2, pmir, shift) | 178 mV | 1.961 V |
+| n1, n2, busy, enable | 177 mV | 1.963 V |
+| bth alone, 62 fF | 177 mV | 2.001 V |
+
+The compact drawing keeps upb and upth local (25 and 11 fF). Since upth charges on the small
+excess of the detector copy over its threshold, every femtofarad on it delays Mun. We shortened
+Mun to w = 2 um l = 0.5 um (a quarter of the gate, the same W/L), made the unset device minimum
+width, and widened the detector diode and copy to w = 8 um: 175 mV at ss_2v2_70C with the drawn
+wiring. Pre-biasing upth through a diode (w = 8 and 16 um) gave 186 and 198 mV but left Mun
+with 0.5 to 1.9 uA at rest, and an inverter pair between upth and Mun collapsed the output at
+ss_2v2_70C, so neither was kept.
+
+For the release, bth is the diode node of Mbp and carries Mb's gate. Attempts with bth at 62 fF
+(release peak at ss_2v2_70C): 3.6 pF of boost capacitance, 2.001 V; 5.4 pF, 1.995 V; 7.2 pF,
+1.992 V; 5.4 pF and a threshold of 1.2 times the rest current instead of 1.5, 1.976 V, but that
+threshold fired at rest in 8 of 360 mismatch runs of iq and voided them, so it went back to 1.5.
+With bth at 20 fF the peak is 1.971 V (30 fF: 1.979 V), so bth is drawn local too.
 
 ### A DC sweep point landed on a false point
 
