@@ -39,52 +39,48 @@ DRC, LVS, extraction and one row), and the whole sign-off simulates the extracte
 
 ## Results
 
-All figures are on the schematic (nothing is drawn or extracted yet), from two runs of the
-design at commit 8d1e664: `make typ` (`signoff sim` of every bench at tt_2v8_27C) for the
-typical column, and `signoff run signoff/pumreg.toml` (four corners, 30 mismatch samples
-where a row has them) for the worst case. The specification marks several rows "extracted";
-those are met or missed here on the schematic only.
+The figures below come from one whole sign-off, `signoff run signoff/pumreg.toml` at commit
+ae09b45, on 8 cores (922 s for the rows). The EA is simulated from its extracted layout. The
+driver is simulated as its schematic, with each net's wiring capacitance from the extraction of
+its drawn cell put to vss, because the benches read Mn, Mp and Mb by device name and the
+extracted netlist renumbers its devices. Everything else is schematic. "Typical" is
+tt_2v8_27C; "worst" is over the four sign-off corners.
 
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
-| Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.002 % | 0.47 % (ss_2v2_0C) | met |
-| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 997 mV | 1489 mV (ff_3v3_0C) | missed |
-| Same load step without the SRE (datasheet) | none | 997 mV | 1347 mV | measured |
-| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 51.4 dB | 44.3 dB (ss_2v2_70C) | met |
-| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 19.6 dB | 19.0 dB (ff_3v3_0C) | met |
-| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 49.3 / 58.8 / 51.5 deg | 47.5 deg (ff_3v3_0C, 0.05 mA) | met |
-| Driver loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 69.9 / 65.1 / 54.1 deg | 54.1 deg (tt_2v8_27C, 5 mA) | met |
-| Ground current at 0.05 mA | at most 40 uA | 25.4 uA | (typical only) | met |
-| Output accuracy over line, load and 30 mismatch samples | at most 3 % | 0.63 % | 0.64 % (ss_2v2_70C), 2 runs void | missed |
-| Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.02 mV | 0.07 mV (ss_2v2_70C) | met |
-| Start-up settling from a 10 us ramp | at most 50 us | 39.2 us | 57.4 us (ss_2v2_0C) | missed |
+| Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.06 % | 0.24 % (ss_2v2_70C) | met |
+| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 162.8 mV | 177.1 mV (ss_2v2_70C) | met |
+| Same load step without the SRE part (datasheet) | none | 351.6 mV | 402.8 mV (ss_2v2_70C) | measured |
+| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 42.6 dB | 41.8 dB (ss_2v2_0C) | met |
+| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 21.3 dB | 19.4 dB (ss_2v2_70C) | met |
+| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 58.7 / 53.2 / 55.5 deg | 45.8 deg (ss_2v2_70C, 5 mA) | met |
+| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 63.7 / 54.8 / 42.1 deg | 42.1 deg (tt_2v8_27C, 5 mA) | missed |
+| Ground current at 0.05 mA | at most 40 uA | 35.9 uA | (typical only) | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.97 % in 114 runs, 6 runs void | open |
+| Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.04 mV | 0.05 mV (ss_2v2_70C) | met |
+| Start-up settling from a 10 us ramp | at most 50 us | 23.2 us | 32.0 us (ss_2v2_0C) | met |
 | Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.80 V | met |
-| Release peak after the load step (project row) | at most 1.98 V | 2.80 V | 3.29 V (ff_3v3_0C) | missed |
-| Mn turn-on from the start of the up edge (project row) | at most 60 ns | 95 ns | 107 ns (ss_2v2_70C) | missed |
-| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | 1005 mV | 1005 mV (tt_2v8_27C) | missed |
-| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 57.8 / 57.2 / 56.3 deg | 53.1 deg (ff_3v3_0C, 2 mA) | met |
-| Ground current over 30 samples (project row) | at most 40 uA | 26.9 uA | (typical only) | met |
-| SRE rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | 1e-5 uA | 1e-5 uA | met |
-| Recovery to 1 % after the step (stretch) | at most 2 us | 20 us | 20 us | missed |
-| Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.6 dB | 19.0 dB | missed |
+| Release peak after the load step (project row) | at most 1.98 V | 1.961 V | 1.971 V (ss_2v2_70C) | met |
+| Mn turn-on from the start of the up edge (project row) | at most 60 ns | never | never | missed |
+| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 220.5 mV (ss_2v2_70C), 8 of 20 over | missed |
+| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 57.3 / 59.4 / 60.0 deg | 53.9 deg (ff_3v3_0C, 1 mA) | met |
+| Ground current over 30 samples (project row) | at most 40 uA | | 39.2 uA (sample 25) | met |
+| SRE rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | 0.17 uA | 0.40 uA in 359 runs, 1 run void | open |
+| Recovery to 1 % after the step (stretch) | at most 2 us | 9.2 us | 11.7 us | missed |
+| Supply rejection at 1 MHz (stretch) | at least 22 dB | 21.3 dB | 19.4 dB | missed |
 | Model against transistors | at most 20 % | | | no model yet |
 
-In the load step the SRE fires (Mn turns on 95 ns after the rising load edge at typical), but
-the error amplifier's own 1 uA limits both edges, so the SRE's effect does not show in the
-excursion yet. In the loadstep waveforms of the CI run at commit 32b7d5a, at typical, the
-output dips to 1.22 V 0.74 us after the rising edge and climbs to 2.80 V, the supply, after the
-falling edge, so the release sets the 997 mV. doc/loadstep.png has both waveforms, and
-doc/design_notes.md the analysis and the attempts so far.
+The two planted faults of signoff/pumreg.toml are caught: an open start-up kick fails startup,
+and the SRE with its sense paths cut fails the load step. Both drawn cells pass DRC, LVS and
+their own rows alone (`make cells`), and the fault of signoff/pumreg_ea.toml, one unit of the
+EA's input pair drawn on the wrong gate, fails LVS.
 
-Every DC and AC bench now checks that its operating point regulates, and accuracy confirms its
-worst point with a settled transient (see Benches). On the first cut this voids 2 of the 120
-accuracy runs: at ff_3v3_0C one sweep point holds 30.2 mV on the EA input, and at ss_2v2_0C the
-transient at 2.2 V and 5 mA settles 13.9 mV above the sweep. The 2.50 % reported before was that
-ff_3v3_0C point. The other 118 runs give at most 0.64 %. The project rows added with the benches,
-and these accuracy figures, come from `signoff sim` runs on the first cut at the corners of each
-row, not from a whole `signoff run`. The iq bench reads the release boost Mb, which the first cut
-lacks, so it fails until the class-AB driver lands; the ground-current figures above were taken
-before Mb was added to the bench.
+In the load step the up-step boost switches the gate down within about 20 ns of the edge, and
+the class-AB EA follows. Mn and Mp of the current-detection SRE do not fire in any corner run,
+because the driver's input and output now move together, so the SRE's effect on the excursion
+(351.6 mV without the SRE part, 162.8 mV with it, at typical) is the up-step boost's. The
+thinnest figures are the up-step dip at ss_2v2_70C, which the drawn wiring on the boost's
+detector nodes sets (see doc/design_notes.md), and its spread over mismatch.
 
 ## Benches
 

@@ -57,9 +57,9 @@ On the release there is a second floor: once the output has overshot, its extra 
 0.43 V takes about 4 us to recover. The pass current has to fall within about 20 ns of the
 edge, which needs Mp to fire on a fast rise of ea_out.
 
-Figure doc/loadstep.png (signoff sim loadstep loadstep_nosre at tt_2v8_27C) shows attempt 2:
-the gate falls within 100 ns of the load edge and rings while the EA stalls, and on release the
-output rises to the supply while ea_out creeps up. Attempt 4 shows that the EA side alone stops near
+On the first circuit the loadstep waveforms (signoff sim loadstep loadstep_nosre at
+tt_2v8_27C, commit 32b7d5a) showed attempt 2: the gate fell within 100 ns of the load edge and
+rang while the EA stalled, and on release the output rose to the supply while ea_out crept up. Attempt 4 shows that the EA side alone stops near
 400 mV with this driver, because of the first 60 ns. What is left to try is a faster response
 in that window: more standing current in the EA's output branch (about 15 uA of the ground-current
 budget is unused), a driver whose Mn fires on the first tens of millivolts, and a booster held
@@ -90,8 +90,12 @@ recorded variant, with the up-step dip in mV.
 
 The schematic load step then met 180 mV at all four corners (157.5 mV at tt_2v8_27C, 175 mV at
 ss_2v2_70C, signoff run on commit 9b619d9), but over 10 mismatch samples at ss_2v2_70C it
-reached 198 mV, and the drawn driver's wiring takes it much further (see "The drawn driver's
-wiring slows the up-step boost").
+reached 198 mV, and the first drawing of the driver took it to 332 mV (see "The drawn driver's
+wiring slows the boosts"). With the compact drawing, the boost changes below, the EA extracted
+and the driver's extracted wire loads, the whole sign-off at commit ae09b45 gave 149.97 to
+177.09 mV over the four corners and a release peak of 1.950 to 1.971 V, but 155.3 to 220.5 mV
+over the 10 mismatch samples at tt_2v8_27C and ss_2v2_70C, with 8 of the 10 ss_2v2_70C samples
+over 180 mV.
 
 ## Design failures
 
@@ -211,8 +215,9 @@ not move, and iq holds the EA input to 36 mV, the 3 % limit at fb.
 
 ### The driver's own margin at 5 mA
 
-driver_stb reads 44.3 degrees at tt_2v8_27C and 5 mA (the driver loop alone, broken at its
-feedback pin). It was 44.3 degrees already on the first class-AB variant. Attempts: six
+driver_stb reads 44.3 degrees at tt_2v8_27C and 5 mA with the old wire estimates (the driver
+loop alone, broken at its feedback pin), and 42.1 degrees with the drawn driver's wire loads
+(whole sign-off at commit ae09b45). It was 44.3 degrees already on the first class-AB variant. Attempts: six
 load-scaled tail units instead of nine gave 47.2 degrees but raised the ss_2v2_70C up-step dip to
 199 mV and cut the 0.5 mA loop margin at ff_3v3_0C to 42.8 degrees; seven and eight units put the
 driver loop's crossing at 125 kHz (-91 degrees); twice the shift bypass capacitor gave 40.1
