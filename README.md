@@ -103,6 +103,12 @@ carry no DC current.
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
+doc/loadstep.png comes from `signoff sim signoff/pumreg.toml loadstep loadstep_nosre --corner
+tt_2v8_27C` at commit 138f0b1 (same circuit as ae09b45) and scripts/plot_loadstep.py. On the up
+step the boost pulls the gate about 140 mV below its 5 mA value within 30 ns and the output
+stops at 1.67 V; the deepest point, 159 mV down, comes about 1.1 us later in a slow sag with the
+gate already flat at its 5 mA value. Without the SRE part the output falls to 1.45 V first.
+
 ## Ports
 
 | Port | Direction | Level | Description |

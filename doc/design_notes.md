@@ -97,6 +97,13 @@ and the driver's extracted wire loads, the whole sign-off at commit ae09b45 gave
 over the 10 mismatch samples at tt_2v8_27C and ss_2v2_70C, with 8 of the 10 ss_2v2_70C samples
 over 180 mV.
 
+In the loadstep waveforms at tt_2v8_27C (doc/loadstep.png, signoff sim loadstep loadstep_nosre
+at commit 138f0b1) the boost pulls the gate about 140 mV below its 5 mA value within 30 ns and
+the output stops at 1.67 V. The deepest point, 159 mV down, comes about 1.1 us later, in a slow
+sag with the gate already flat at its 5 mA value. The nodes behind that sag (comp, the fold
+branches) were not probed, so what sets it is still to be found; it is the next lever on the
+up step, ahead of the boost.
+
 ## Design failures
 
 ### Plain Miller compensation can't hold the load step or the supply rejection
