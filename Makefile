@@ -35,7 +35,7 @@ cells: layout
 	for cell in $(LAYOUTS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 # shortest benches at the crossings of the ranges, outside CI; results go in doc/crossings.md
-crossings: generated
+crossings: generated layout
 	@mkdir -p build
 	$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out build/crossings > build/crossings.log 2>&1; \
