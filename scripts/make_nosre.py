@@ -19,8 +19,8 @@ END = "* end of slew-rate enhancement"
 RENAMED = ("pumreg_driver", "pumreg_loop", "pumreg")
 
 
-def one_line(lines, pattern, what):
-    found = [line for line in lines if re.match(pattern, line)]
+def one_index(lines, pattern, what):
+    found = [n for n, line in enumerate(lines) if re.match(pattern, line)]
     if len(found) != 1:
         raise SystemExit(f"make_nosre: expected one {what} line in the driver, found {len(found)}")
     return found[0]
@@ -32,7 +32,8 @@ def strip_sre(text):
     ends = [n for n, line in enumerate(lines) if line.strip() == END]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise SystemExit(f"make_nosre: expected one '{BEGIN}' ... '{END}' part in the driver, found {len(starts)} and {len(ends)}")
-    m1b = one_line(lines[starts[0]:ends[0]], r"xm1b n2 in tail vin ", "M1b")
+    sre = lines[starts[0]:ends[0]]
+    m1b = sre[one_index(sre, r"xm1b n2 in tail vin ", "M1b")]
     kept = lines[:starts[0]] + lines[ends[0] + 1:]
     ma1 = [n for n, line in enumerate(kept) if re.match(r"xma1_\d+ da1 da1 vss vss ", line)]
     if not ma1:
@@ -40,10 +41,8 @@ def strip_sre(text):
     last = kept[ma1[-1]]
     extra = re.sub(r"^xma1_\d+", f"xma1_{len(ma1) + 1}", last)
     kept.insert(ma1[-1] + 1, extra)
-    pair = [n for n, line in enumerate(kept) if line.startswith("xm1 da1 in tail vin ")]
-    if len(pair) != 1:
-        raise SystemExit(f"make_nosre: expected one M1 line in the driver, found {len(pair)}")
-    kept.insert(pair[0] + 1, m1b.replace("xm1b n2 ", "xm1b da1 ", 1))
+    pair = one_index(kept, r"xm1 da1 in tail vin ", "M1")
+    kept.insert(pair + 1, m1b.replace("xm1b n2 ", "xm1b da1 ", 1))
     return "\n".join(kept)
 
 
