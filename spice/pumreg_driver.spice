@@ -3,7 +3,7 @@
 * A PMOS-input current-mirror amplifier in unity gain drives the pass gate, with its
 * inverting input fed from out through a 0.36 V down-shift, so out = in + 0.36 V. Its tail
 * grows with the pass current through the sense copy. A quarter of the input device (M1b)
-* feeds the Mn detector directly, so Mn fires within nanoseconds of an imbalance, and a
+* feeds the Mn detector directly, with only n2's capacitance between the pair and Mn, and a
 * release boost lifts in while vout rises fast, and an up-step boost pulls out down while
 * vout falls fast. A one-shot soft start keeps Mn off and the tail at its fixed part until
 * fb first nears vref.
