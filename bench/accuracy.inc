@@ -1,8 +1,9 @@
 * worst output error over input 2.2 to 3.3 V and load 0.05 to 5 mA
 
-* Newton gets 200 iterations a point, since 50 failed at one point of some samples and the
-* fallback settled elsewhere (vout at -3.8 V)
-.option itl2=200
+* Newton gets 400 iterations a point: with 50, and in some samples with 200, it failed at one
+* point, and the fallback settled at a false point (vout at -3.8 V or 2.05 V); 1000 took three
+* times as long a run
+.option itl2=400
 
 .control
 set noaskquit

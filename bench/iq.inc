@@ -1,9 +1,9 @@
-* ground current and the rest current of the SRE drive devices and the release boost, from a settled transient
+* ground current and the rest current of the SRE drive devices and the two boosts, from a settled transient
 
 .control
 set noaskquit
 set num_threads=1
-save v(vout) v(vref) v(xdut.xloop.fb) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xdut.xloop.fb) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xun.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 10n 40u
 
 * A meas reads a device that is missing from the netlist as zero, so the currents go through
@@ -11,7 +11,8 @@ tran 10n 40u
 let mp_wave = @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 let mn_wave = @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 let mb_wave = @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
-let probe_points = length(mp_wave) + length(mn_wave) + length(mb_wave)
+let mun_wave = @m.xdut.xloop.xdriver.xun.msky130_fd_pr__nfet_g5v0d10v5[id]
+let probe_points = length(mp_wave) + length(mn_wave) + length(mb_wave) + length(mun_wave)
 let ea_input_wave = v(xdut.xloop.fb) - v(vref)
 
 meas tran level avg v(vout) from=30u to=40u
@@ -19,24 +20,27 @@ meas tran ground_a avg i(vground) from=30u to=40u
 meas tran mp_a avg mp_wave from=30u to=40u
 meas tran mn_a avg mn_wave from=30u to=40u
 meas tran mb_a avg mb_wave from=30u to=40u
+meas tran mun_a avg mun_wave from=30u to=40u
 meas tran ea_input avg ea_input_wave from=30u to=40u
 let ground_ua = 1e6*ground_a
 let mp_rest_ua = 1e6*abs(mp_a)
 let mn_rest_ua = 1e6*abs(mn_a)
 let mb_rest_ua = 1e6*abs(mb_a)
+let mun_rest_ua = 1e6*abs(mun_a)
 let ea_input_mv = 1000*abs(ea_input)
 
-* largest of the three, with max(a, b) written as (a + b + |a - b|)/2
+* largest of the four, with max(a, b) written as (a + b + |a - b|)/2
 let drive_rest_ua = (mp_rest_ua + mn_rest_ua + abs(mp_rest_ua - mn_rest_ua))/2
-let sre_rest_ua = (drive_rest_ua + mb_rest_ua + abs(drive_rest_ua - mb_rest_ua))/2
+let boost_rest_ua = (mb_rest_ua + mun_rest_ua + abs(mb_rest_ua - mun_rest_ua))/2
+let sre_rest_ua = (drive_rest_ua + boost_rest_ua + abs(drive_rest_ua - boost_rest_ua))/2
 
 * the settled state must regulate: 36 mV on the EA input is the 3 % accuracy limit at fb,
 * beyond the EA's own offset (up to about 25 mV in 30 samples)
 * (a condition on a missing vector is false, so only true branches print figures)
-if probe_points eq 3*length(time)
+if probe_points eq 4*length(time)
   if abs(level - 1.8) le 0.054
     if ea_input_mv le 36
-      print ground_ua mp_rest_ua mn_rest_ua mb_rest_ua sre_rest_ua ea_input_mv
+      print ground_ua mp_rest_ua mn_rest_ua mb_rest_ua mun_rest_ua sre_rest_ua ea_input_mv
     else
       echo "Error: the settled state is not regulated, the EA input is $&ea_input_mv mV off, so the figures are void"
     end

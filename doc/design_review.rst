@@ -126,53 +126,58 @@ its extracted wire loads.
        up-step boost and a release boost in the driver. The damping resistor is fixed at
        6.4 kOhm (see T2).
      - loadstep at four corners and the release peak row. Met in the whole sign-off at
-       ae09b45: 149.97 to 177.09 mV and 1.950 to 1.971 V. Over 10 mismatch samples at
-       ss_2v2_70C the step reaches 220.5 mV, which is open.
+       4dffa8e: 146.3 to 170.8 mV and 1.942 to 1.965 V. Over 10 mismatch samples at
+       ss_2v2_70C the step reaches 208.8 mV (2 of 10 over 180 mV), which is open.
    * - C2
      - The SRE changed nothing, and a dead SRE would go unseen.
      - bench passes a broken circuit
      - Mn's turn-on row (60 ns) and the fault sre_sense_cut, which cuts every sense path of
        the SRE part, including the up-step boost's capacitors.
      - In the class-AB loop Mn and Mp do not fire at any corner, so the Mn row stays open;
-       the up-step boost carries the SRE's effect (351.6 mV without the SRE part, 162.8 mV
-       with it, typical). The fault fails load_step_excursion (caught, ae09b45).
+       the up-step boost carries the SRE's effect (352.6 mV without the SRE part, 160.0 mV
+       with it, typical). The fault fails load_step_excursion (caught, 4dffa8e).
    * - C3
      - DC benches accepted false operating points (accuracy, dropout, driver_stb).
      - bench passes or fails on a wrong state
      - Every DC and AC bench checks the EA input; accuracy judges the spread of the EA input
        across its sweep and confirms its worst point with a 20 us transient; nodesets near the
-       regulated point; 200 Newton iterations a point in accuracy and dropout.
+       regulated point; 400 Newton iterations a point in accuracy, 200 in dropout.
      - tests/cases accuracy_false_point.sp, dropout_false_point.sp, tian_false_point.sp,
-       iq_false_point.sp (all must give no figure). Built and passing. The check still voids
-       6 of 120 accuracy runs and 1 of 360 iq runs at ae09b45, which are open.
+       iq_false_point.sp (all must give no figure). Built and passing. At ae09b45 the check
+       voided 6 of 120 accuracy runs and 1 of 360 iq runs. Two of those were a real state,
+       the release boost conducting at rest in one mismatch sample (fixed in 4dffa8e), and the
+       rest were single points that Newton did not solve in 200 iterations; none is voided
+       in the whole sign-off at 4dffa8e, but at 5d3c581 (0.06 um less drain perimeter on
+       one device) one point of ss_2v2_0C sample 1 lands on a false point again, so the
+       accuracy row is open.
    * - C4
      - Start-up 57.4 us at ss_2v2_0C, the EA slewing 16 pF on 1 uA.
      - blocks start-up
      - Class-AB loop plus a 2 uA pull on ea_out while the soft-start latch is unset; Mun is
        held off during the ramp.
      - startup and start-up peak at four corners, and the fault startup_open. Met in the
-       whole sign-off at ae09b45 (19.3 to 32.0 us, peak 1.80 V); the fault is caught.
+       whole sign-off at 4dffa8e (19.2 to 31.8 us, peak 1.80 V); the fault is caught.
    * - C5
      - Ground current over mismatch can exceed 40 uA while the typical row passes.
      - bench passes a broken circuit
      - Project row ground_current_mismatch, 30 samples at typical.
-     - Met in the whole sign-off at ae09b45, with under 1 uA of margin in the worst sample
-       (39.2 uA).
+     - Met in the whole sign-off at 4dffa8e, with 1.2 uA of margin in the worst sample
+       (38.8 uA).
    * - C6
      - The driver's shift node follows the gate through its bypass, so the gate overshoots.
      - minor
      - Bypass kept at 1.8 pF; twice and half of it were run and both lowered the driver's
        margin at 5 mA (40.1 and 39.8 degrees).
-     - driver_stb. The driver's margin at 5 mA is open: 42.1 degrees at tt_2v8_27C with
-       the drawn wire loads (ae09b45).
+     - driver_stb. The driver's margin at 5 mA is open: 42.4 degrees at tt_2v8_27C with
+       the drawn wire loads (4dffa8e).
    * - T1
      - The release from 5 mA starts with the damping capacitor on ea_out, so the fast charge
        gain is about 1.8.
      - blocks load step at ss_2v2_70C
      - Release boost, off at rest, on a 5.4 pF MIM from vout.
      - loadstep at four corners with the release peak row; iq prints Mb's rest current under
-       sre_rest_current. With bth drawn local (17 fF) the release peak is 1.950 to
-       1.971 V at ae09b45; met.
+       sre_rest_current, and Mun's beside it since 4dffa8e. With bth drawn local (17 fF) and
+       Mbr and Mbt long and wide the release peak is 1.942 to 1.965 V at 4dffa8e; met.
    * - T2
      - The minor loop is least damped just under a damping trip.
      - bench passes a broken circuit
@@ -180,21 +185,22 @@ its extracted wire loads.
        triode was tried and left 33 to 40 degrees at 5 mA, and the up-step boost removed the
        reason for a high resistance at light load.
      - stb at 0.05, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin and
-       phase_margin_mid_load). Met at ae09b45: 45.8 degrees at worst (ss_2v2_70C, 5 mA),
-       53.9 degrees at worst between 1 and 2 mA.
+       phase_margin_mid_load). Met at 4dffa8e: 46.3 degrees at worst (ss_2v2_70C, 5 mA),
+       54.4 degrees at worst between 1 and 2 mA.
    * - T3
      - Fold current scaled from the sense copy turns fold mismatch into output error.
      - blocks vout_accuracy if the lever is used
      - No fold current comes from the sense copy. The fixed fold current was doubled, which
        raised the EA offset to about 25 mV at fb in the worst of 30 samples.
      - accuracy over 30 samples at every corner, worst point confirmed by transient
-       (1.97 % worst in 114 runs at ae09b45; 6 runs voided by the regulation check).
+       (1.97 % worst in 120 runs at 4dffa8e, none voided; 1 run voided at 5d3c581).
    * - T4
      - A whole run holds hundreds of transients.
      - minor (CI time)
      - .ci/run prints the time of the whole run.
-     - The rows of the whole sign-off took 922 s on 8 cores at ae09b45; .ci/run prints
-       its own time.
+     - The rows of the whole sign-off took 1797 s on 8 cores at 4dffa8e, with 1000 Newton
+       iterations a point in accuracy; 400 iterations bring accuracy back to about its
+       earlier cost. .ci/run prints its own time.
    * - T5
      - Fold sinks copied from the sense current latch the loop at the supply.
      - blocks phase_margin, hazard

@@ -43,7 +43,7 @@ set floor_wide_w 20
 
 # up-step boost and start-up pull
 set up_cap_units 3
-set uth_units 2
+set uth_units 1
 set sspull_units 4
 
 # MIM groups: top bottom side units
@@ -350,13 +350,16 @@ proc via4 {x y} {
 set strips {}
 
 # up-step boost at the bottom edge, on top of its own capacitors, so that upb and upth stay local
+# Muth2 (w 1.5) is narrower than the units of the centroid row, so it sits in the row of single
+# devices beside it, and the threshold is not common-centroid with Murest
 lappend strips [list cap [list [cap_item {*}$up_caps]]]
 set up_row [mos_row nfet 2 4 1 [centroid [list \
     [list {{upth vss} nb} $uth_units] \
     {{{upb vss} nb} 1}]]]
 lappend strips [list nfet [concat [lrange [mos_misc nfet {
     {2 0.5 {out vss} upth}
-    {0.42 0.5 {upth vss} busy}}] 0 end-1] $up_row]]
+    {0.42 0.5 {upth vss} busy}
+    {1.5 4 {upth vss} nb}}] 0 end-1] $up_row]]
 lappend strips [list pfet [mos_row pfet 8 1 1 {{{upb vin} upb} {{upth vin} upb}}]]
 
 # Mn and its floor follower, start-up pull, soft start, with the pair's nets nearest the trunks
@@ -378,7 +381,7 @@ lappend strips [list nfet [mos_misc nfet [list \
 lappend strips [list pfet [mos_misc pfet [list \
     [list [expr {$mb_w / double($mb_fingers)}] 0.5 [finger_strips in vin $mb_fingers] bth] \
     {2 0.5 {bth vin} bth} \
-    {0.63 1 {bth vin} psense} \
+    {1.4 3 {bth vin} psense} \
     {4 4 {bth vin} pb}]]]
 
 # isense copies and the boost detector
@@ -461,7 +464,7 @@ lappend strips [list pfet [mos_misc pfet [list \
     [list $mp_w 0.5 {out vin} n1] \
     {1 1 {n1 vin} n1} \
     {2 1 {n1 vss} pceil} \
-    {0.42 1 {boost vin} psense} \
+    {1.26 3 {boost vin} psense} \
     [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {sstop vin} enable} \
     {2 2 {ssref sstop} ssref} \

@@ -217,15 +217,18 @@ xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd
 * wire loads of the SRE nets, kept here so they go with it
 cw_n1 n1 vss 67f
 cw_n2 n2 vss 69f
-cw_upb upb vss 25f
-cw_upth upth vss 11f
+cw_upb upb vss 26f
+cw_upth upth vss 10f
 
 * up-step boost
 * A 5.4 pF MIM from vout pulls on the Mud diode (top plate on upb, so that the bottom plate's
 * capacitance to the substrate sits on vout), which rests at one bias unit. Its copy Muc
-* is compared with two units, so upth stays low and Mun off until vout falls faster than about
-* 0.1 V/us, which only a load step does. Mun then pulls out down at once, without waiting for
-* the EA and the pair, and lets go as soon as the pass current has caught up with the load.
+* is compared with 1.75 units (Muth2 at w 1.5), so upth stays low and Mun off until vout falls
+* faster than about 0.1 V/us, which only a load step does. Muc's drain voltage puts it 1.1 to
+* 1.2 times over Mud at rest, so 1.5 and 1.25 units let Mun conduct at rest in mismatch
+* samples (up to 2.9 uA and 347 uA in 30 at tt_2v8_27C). Mun then pulls out down at once,
+* without waiting for the EA and the pair, and lets go as soon as the pass current has caught
+* up with the load.
 * upth must stay small: 11 fF of wiring on it took the up-step dip at ss_2v2_70C from 177 to
 * 209 mV, so Mun is short (less gate) and the unset device is minimum width. Mun above
 * W/L 4 rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
@@ -237,7 +240,7 @@ xud upb upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xurest upb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xuth1 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * soft start holds Mun off, since the bias and the threshold units are not up during the
 * supply ramp, and Mun would hold the gate low and let vout follow vin.
 xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -246,22 +249,24 @@ xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * end of slew-rate enhancement
 
 * release boost
-* A 5.4 pF MIM from vout charges the Mbd diode, which rests at isense/57. Its copy Mbc is
-* compared with 1.5 times that rest current plus one bias unit, and the excess flows in
-* Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. A threshold of
-* 1.2 times fired at rest in 8 of 360 mismatch runs of iq, so it stays at 1.5 times. Mbd and Mbc sit
-* on equal isense/3 limits, so the boost can only act from a heavy load, where a release starts,
-* and a fast rise of vout at light load (the bounce after an up step) can't pull in to vin.
+* A 5.4 pF MIM from vout charges the Mbd diode, which Mbr (xbrest) rests at isense/57. Its
+* copy Mbc is compared with Mbt (xbth, 1.11 times Mbr's W/L) plus one bias unit, and the excess
+* flows in Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. Mbr and
+* Mbt are long and wide (w 1.26 and 1.4, l 3): at w 0.42 and 0.63, l 1, mismatch and Mbr's
+* drain voltage let Mb conduct at rest at 3.3 V in 1 of 30 samples and stick the output.
+* Mbd and Mbc sit on equal isense/3 limits, so the boost can only act from a heavy load, where
+* a release starts, and a fast rise of vout at light load (the bounce after an up step) can't
+* pull in to vin.
 * At rest Mbp and Mb carry leakage only.
 xcboost1 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcboost2 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcboost3 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc bth boost blim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xblim blim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xbth bth psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xbfloor1 bth pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbp bth bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -277,7 +282,7 @@ cw_da1 da1 vss 104f
 cw_da2 da2 vss 133f
 cw_pmir pmir vss 87f
 cw_shift shift vss 104f
-cw_psense psense vss 95f
+cw_psense psense vss 97f
 cw_isense isense vss 26f
 cw_boost boost vss 72f
 cw_bth bth vss 17f

@@ -37,6 +37,8 @@ def run(deck):
     ("iq_mn_larger.sp", {"ground_ua": 30.0, "mp_rest_ua": 2.0, "mn_rest_ua": 5.0, "sre_rest_ua": 5.0}),
     ("iq_offset_kept.sp", {"ground_ua": 33.0, "ea_input_mv": 30.0}),
     ("iq_mb_larger.sp", {"ground_ua": 35.0, "mp_rest_ua": 2.0, "mn_rest_ua": 3.0, "mb_rest_ua": 5.0, "sre_rest_ua": 5.0}),
+    ("iq_mun_larger.sp", {"ground_ua": 34.0, "mp_rest_ua": 2.0, "mn_rest_ua": 3.0, "mb_rest_ua": 4.0, "mun_rest_ua": 6.0,
+                          "sre_rest_ua": 6.0}),
     ("sre_delays_known.sp", {"sre_n_on_ns": 24.27, "sre_n_off_ns": 35.73, "sre_p_on_ns": 54.27, "sre_p_off_ns": 75.73}),
     ("sre_delays_mn_silent.sp", {"sre_n_on_ns": 1e9, "sre_p_on_ns": 54.27}),
 ])
@@ -65,6 +67,7 @@ def test_known_answer(deck, figures):
     ("psrr_false_point.sp", "psrr_10k_db"),
     ("iq_false_point.sp", "sre_rest_ua"),
     ("iq_missing_boost.sp", "sre_rest_ua"),
+    ("iq_missing_up_boost.sp", "sre_rest_ua"),
 ])
 def test_garbled_input_gives_no_figure(deck, name):
     values, log = run(deck)

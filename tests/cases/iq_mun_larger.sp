@@ -1,0 +1,25 @@
+ground and SRE rest currents of a stand-in with Mp at 2 uA, Mn at 3 uA, Mb at 4 uA and Mun at 6 uA: worst 6 uA
+* ground: 28 uA in 100 kOhm across 2.8 V, plus the Mp and Mb currents, which return through the gate
+* source to ground; Mun, like Mn, returns into the gate source, so it adds nothing to ground
+* level-1 devices with kp W/L = 1 mA/V2: 6 uA at 0.1095 V overdrive, 4 uA at 0.0894 V,
+* 3 uA at 0.0775 V, 2 uA at 0.0632 V
+.include stand_in_pumreg.inc
+
+.subckt stand_in_pumreg vin vss vref vout
+rbias vin vss 100k
+vhold vin vout 1.0
+vgate gate vss 1.0
+vn1 vin n1 0.5632
+vn2 n2 vss 0.5775
+vn3 vin n3 0.5894
+xloop vin vss vref gate n1 n2 n3 stand_in_loop mun_gate=0.6095
+.ends
+
+vsupply supply 0 2.8
+rsupply supply vin 1
+vreference vref 0 1.2
+xdut vin ground vref vout stand_in_pumreg
+vground ground 0 0
+iload vout 0 50u
+.include ../../bench/iq.inc
+.end

@@ -40,7 +40,9 @@ DRC, LVS, extraction and one row), and the whole sign-off simulates the extracte
 ## Results
 
 The figures below come from one whole sign-off, `signoff run signoff/pumreg.toml` at commit
-ae09b45, on 8 cores (922 s for the rows). The EA is simulated from its extracted layout. The
+4dffa8e, on 8 cores (1797 s for the rows, with 1000 Newton iterations a point in accuracy; the
+commit 2aa7e61 sets 400, and the accuracy figure comes from `signoff sim signoff/pumreg.toml
+accuracy --samples 30` at the four corners). The EA is simulated from its extracted layout. The
 driver is simulated as its schematic, with each net's wiring capacitance from the extraction of
 its drawn cell put to vss, because the benches read Mn, Mp and Mb by device name and the
 extracted netlist renumbers its devices. Everything else is schematic. "Typical" is
@@ -49,24 +51,24 @@ tt_2v8_27C; "worst" is over the four sign-off corners.
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
 | Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.06 % | 0.24 % (ss_2v2_70C) | met |
-| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 162.8 mV | 177.1 mV (ss_2v2_70C) | met |
-| Same load step without the SRE part (datasheet) | none | 351.6 mV | 402.8 mV (ss_2v2_70C) | measured |
+| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 160.0 mV | 170.8 mV (ss_2v2_70C) | met |
+| Same load step without the SRE part (datasheet) | none | 352.6 mV | 403.9 mV (ss_2v2_70C) | measured |
 | Supply rejection at 5 mA, 10 kHz | at least 40 dB | 42.6 dB | 41.8 dB (ss_2v2_0C) | met |
 | Supply rejection at 5 mA, 1 MHz | at least 15 dB | 21.3 dB | 19.4 dB (ss_2v2_70C) | met |
-| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 58.7 / 53.2 / 55.5 deg | 45.8 deg (ss_2v2_70C, 5 mA) | met |
-| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 63.7 / 54.8 / 42.1 deg | 42.1 deg (tt_2v8_27C, 5 mA) | missed |
-| Ground current at 0.05 mA | at most 40 uA | 35.9 uA | (typical only) | met |
-| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.97 % in 114 runs, 6 runs void | open |
+| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 58.5 / 52.4 / 56.2 deg | 46.3 deg (ss_2v2_70C, 5 mA) | met |
+| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 63.7 / 54.9 / 42.4 deg | 42.4 deg (tt_2v8_27C, 5 mA) | missed |
+| Ground current at 0.05 mA | at most 40 uA | 35.8 uA | (typical only) | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.97 % (ss_2v2_70C, sample 28) in 120 runs at 2aa7e61; at 5d3c581 1 run is void (a false DC point) | open |
 | Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.04 mV | 0.05 mV (ss_2v2_70C) | met |
-| Start-up settling from a 10 us ramp | at most 50 us | 23.2 us | 32.0 us (ss_2v2_0C) | met |
+| Start-up settling from a 10 us ramp | at most 50 us | 23.3 us | 31.8 us (ss_2v2_0C) | met |
 | Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.80 V | met |
-| Release peak after the load step (project row) | at most 1.98 V | 1.961 V | 1.971 V (ss_2v2_70C) | met |
+| Release peak after the load step (project row) | at most 1.98 V | 1.959 V | 1.965 V (ss_2v2_70C) | met |
 | Mn turn-on from the start of the up edge (project row) | at most 60 ns | never | never | missed |
-| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 220.5 mV (ss_2v2_70C), 8 of 20 over | missed |
-| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 57.3 / 59.4 / 60.0 deg | 53.9 deg (ff_3v3_0C, 1 mA) | met |
-| Ground current over 30 samples (project row) | at most 40 uA | | 39.2 uA (sample 25) | met |
-| SRE rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | 0.17 uA | 0.40 uA in 359 runs, 1 run void | open |
-| Recovery to 1 % after the step (stretch) | at most 2 us | 9.2 us | 11.7 us | missed |
+| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 208.8 mV (ss_2v2_70C), 2 of 20 over | missed |
+| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 57.7 / 59.8 / 60.5 deg | 54.4 deg (ff_3v3_0C, 1 mA) | met |
+| Ground current over 30 samples (project row) | at most 40 uA | | 38.8 uA (sample 25) | met |
+| SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.40 uA (ff_3v3_0C, 0.05 mA, sample 19), 360 runs | met |
+| Recovery to 1 % after the step (stretch) | at most 2 us | 9.3 us | 11.8 us | missed |
 | Supply rejection at 1 MHz (stretch) | at least 22 dB | 21.3 dB | 19.4 dB | missed |
 | Model against transistors | at most 20 % | | | no model yet |
 
@@ -78,7 +80,7 @@ EA's input pair drawn on the wrong gate, fails LVS.
 In the load step the up-step boost switches the gate down within about 20 ns of the edge, and
 the class-AB EA follows. Mn and Mp of the current-detection SRE do not fire in any corner run,
 because the driver's input and output now move together, so the SRE's effect on the excursion
-(351.6 mV without the SRE part, 162.8 mV with it, at typical) is the up-step boost's. The
+(352.6 mV without the SRE part, 160.0 mV with it, at typical) is the up-step boost's. The
 thinnest figures are the up-step dip at ss_2v2_70C, which the drawn wiring on the boost's
 detector nodes sets (see doc/design_notes.md), and its spread over mismatch.
 
@@ -99,12 +101,12 @@ carry no DC current.
 | dropout | shift_mv, ea_input_mv | output near 1.8 V, EA input at both points |
 | stb, driver_stb | pm_deg, dc_gain_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
 | psrr | psrr_10k_db, psrr_1m_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
-| iq | ground_ua, mp_rest_ua, mn_rest_ua, mb_rest_ua, sre_rest_ua (largest of the three), ea_input_mv | Mp, Mn and Mb present, output near 1.8 V, EA input in the settled window |
+| iq | ground_ua, mp_rest_ua, mn_rest_ua, mb_rest_ua, mun_rest_ua, sre_rest_ua (largest of the four), ea_input_mv | Mp, Mn, Mb and Mun present, output near 1.8 V, EA input in the settled window |
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
 doc/loadstep.png comes from `signoff sim signoff/pumreg.toml loadstep loadstep_nosre --corner
-tt_2v8_27C` at commit 138f0b1 (same circuit as ae09b45) and scripts/plot_loadstep.py. On the up
+tt_2v8_27C` at commit 138f0b1 (the circuit before the boost changes of 4dffa8e; not redrawn since) and scripts/plot_loadstep.py. On the up
 step the boost pulls the gate about 140 mV below its 5 mA value within 30 ns and the output
 stops at 1.67 V; the deepest point, 159 mV down, comes about 1.1 us later in a slow sag with the
 gate already flat at its 5 mA value. Without the SRE part the output falls to 1.45 V first.

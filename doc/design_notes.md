@@ -104,6 +104,40 @@ sag with the gate already flat at its 5 mA value. The nodes behind that sag (com
 branches) were not probed, so what sets it is still to be found; it is the next lever on the
 up step, ahead of the boost.
 
+### Up step under mismatch
+
+Probes of the up step at ss_2v2_70C (scratch copies of loadstep with Mun's current, upth and
+upb saved, at commit 1d5871f with the release-boost change below) show where the dip comes from:
+
+- Mun only fires 50 to 70 ns after the start of the edge. Its detector diode Mud rests in weak
+  inversion at one unit, so upb follows vout one for one until vout has fallen far enough for
+  Mud's current to pass the threshold, and by then the ramp alone has taken about 125 mV off
+  the 500 pF.
+- While Mun holds the gate (about 200 uA for 1.1 us), the gate sits a few millivolts above its
+  5 mA value, because the driver pulls it back towards ea_out plus the shift and ea_out only
+  falls at about 0.18 V/us. The output sags by 65 mV in that time, and the deepest point comes
+  as Mun lets go.
+- In the worst sample (ss_2v2_70C sample 7) Mun switches off and on again within 0.3 us, as vout
+  bounces, and the dip reaches 218 mV.
+
+Attempts, up-step dip at tt_2v8_27C and ss_2v2_70C (scratch, EA schematic, no mismatch) and,
+for the kept one, the load_step_mismatch row:
+
+| Attempt | tt_2v8_27C | ss_2v2_70C | What it showed |
+|---|---|---|---|
+| 7. A second Mun on in (w = 0.5 um or 1 um beside Mun, or Mun split 1.5 + 0.5 um) | 291 to 360 | 224 to 233 | much worse, and the release peak at ss_2v2_70C rose to 2.20 V |
+| 7a. Threshold at 1.5 and 1.25 units instead of 2 | 133, 119 | 154, 142 | faster, but Mun conducted at rest in mismatch: up to 2.9 uA and 347 uA over 30 samples at tt_2v8_27C, since Muc's drain voltage already puts it 1.1 to 1.2 times over Mud at rest |
+| 7b. As 7a at 1.5 units with Mud and Muc at l = 2 um and 3 um (w = 8 um), and at w = 16 um l = 2 um | 158, 176, 151 | 182, 199, 175 | the longer detector is slower, and its copy ratio at rest only falls to 1.16 and 1.09 |
+| 7c. Threshold at 1.75 units (Muth2 at w = 1.5 um), kept | 149 | 168 | Mun at rest at most 1.4e-4 uA over 30 samples at each corner; load_step_mismatch at ss_2v2_70C 168.1 to 208.8 mV, 2 of 10 over 180 mV (4 of 10 before) |
+
+Muth2 at w = 1.5 um can't sit in the centroid row of w = 2 um units, so in the drawn driver it
+is a single device beside that row, and the threshold is no longer common-centroid with Murest.
+The schematic mismatch samples don't see gradients, so this is a loss the rows don't show.
+
+The row stays open at ss_2v2_70C. Sample 7 is the Mun relaxation above, and its figure moves
+by 10 mV with a femtofarad on upth, so the fix has to remove the re-triggering (a Mun that
+holds for a set time once fired, or an ea_out that moves with the gate), not a faster threshold.
+
 ## Design failures
 
 ### Plain Miller compensation can't hold the load step or the supply rejection
@@ -212,6 +246,35 @@ iterations and ngspice's transient fallback settled at vout = 1.10 V, and in ano
 -3.8 V. Solving each point from the nodesets failed the same way, and a sweep with the load in
 eleven steps still failed at that point. With 200 iterations a point (.option itl2) every run of
 120 converged (signoff sim accuracy at the four corners, worst 1.80 % at ss_2v2_70C).
+
+Later runs of the whole sign-off still voided 6 of 120 accuracy runs. Two of them were not false
+points (next note). The others were single points of a sweep, between regulated neighbours, that
+Newton did not solve in 200 iterations: at tt_2v8_27C sample 9 the point at 3.3 V and 1.535 mA
+read 2.05 V. With 400 iterations a point that point and a like one at ss_2v2_0C sample 10
+(2.75 V, 5 mA, 0.40 V) converge to the regulated point (scratch ngspice runs of the two run
+folders). 1000 iterations did too, but made every accuracy run about three times as long, and
+the whole sign-off took 30 minutes. 400 is not enough everywhere: after a 0.06 um change of one
+drain perimeter (commit 5d3c581), CI voided ss_2v2_0C sample 1, where the point at 3.3 V and
+3.515 mA read 2.12 V between regulated neighbours. A per-point solve that can't land on a
+false point (a quasi-static transient sweep, or a second solve of the voided point only) is
+still to be built.
+
+### The release boost fired at rest at 3.3 V
+
+In mismatch sample 25 at tt_2v8_27C the accuracy sweep lost regulation smoothly from 1.5 mA at
+3.3 V, down to 0.45 V at 5 mA, and a 20 us transient from that point stayed there. It was not
+a false point: Mb carried 0.15 to 0.63 uA into in, more than the EA's output can pull
+against, and the regulator stayed stuck. The same sample voided iq at ff_3v3_0C and 5 mA. Mb's
+threshold compared Mbr (w = 0.42 um, l = 1 um) with Mbt (w = 0.63 um, l = 1 um), both narrow
+and short: mismatch and the drain voltage of Mbr, which grows with vin, moved the ratio at rest
+from 1.5 to 0.84 in that sample. A scratch DC sweep of Mb's largest current over the load at 3.3 V
+in 30 samples at tt_2v8_27C gave 0.63 uA in sample 25 and at most 2.6e-5 uA in the others; at
+ss_2v2_0C the worst sample gave 0.52 uA. Mbr and Mbt now have three times the width and three times the
+length (9 times the area, the same W/L), which also takes away most of the drain-voltage effect,
+so the same nominal ratio of 1.5 became a slower boost (release peak 1.981 V at ss_2v2_70C
+against 1.971 V). Mbt at w = 1.6 um and w = 1.4 um gave 1.973 V and 1.966 V; we kept 1.4 um
+(1.11 times Mbr's W/L), for which the worst of 30 samples at each corner is 5.7e-5 uA (ss_2v2_70C)
+and the iq rest-current row gives 90 of 90 runs at ff_3v3_0C, the worst 0.40 uA (Mn).
 
 ### The EA's offset tripped the regulation check
 
