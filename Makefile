@@ -17,8 +17,7 @@ typ: generated layout
 		grep -v '^Not a sign-off' build/typ/sim.log; \
 		if grep -q '; see ' build/typ/sim.log; then echo "typ: a bench could not run, see above"; exit 1; fi
 
-# the corner benches at one corner on the drawn core, load step first
-# The EA runs extracted; the driver runs as its schematic with its extracted wire loads.
+# the corner benches at one corner on the drawn core (EA and driver extracted), load step first
 POST_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),ss_2v2_70C)
 post: generated layout
 	@mkdir -p build/post

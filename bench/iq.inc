@@ -1,17 +1,18 @@
 * ground current and the rest current of the SRE drive devices and the two boosts, from a settled transient
+* (drive_probes.inc comes first and names the device currents)
 
 .control
 set noaskquit
 set num_threads=1
-save v(vout) v(vref) v(xdut.xloop.fb) i(vground) @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xun.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vref) v(xdut.xloop.fb) i(vground) $mp_saves $mn_saves $mb_saves $mun_saves
 tran 10n 40u
 
 * A meas reads a device that is missing from the netlist as zero, so the currents go through
 * let first, which fails on a missing device and leaves the check below false.
-let mp_wave = @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mn_wave = @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-let mb_wave = @m.xdut.xloop.xdriver.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
-let mun_wave = @m.xdut.xloop.xdriver.xun.msky130_fd_pr__nfet_g5v0d10v5[id]
+let mp_wave = $mp_sum
+let mn_wave = $mn_sum
+let mb_wave = $mb_sum
+let mun_wave = $mun_sum
 let probe_points = length(mp_wave) + length(mn_wave) + length(mb_wave) + length(mun_wave)
 let ea_input_wave = v(xdut.xloop.fb) - v(vref)
 

@@ -15,5 +15,6 @@ vground ground 0 0
 iload vout 0 {iload}
 
 .include nodeset.inc
+.include drive_probes.inc
 .include iq.inc
 .end

@@ -9,10 +9,18 @@ rreference reference vref 10k
 
 xdut vin 0 vref vout pumreg
 
-* drive currents of Mp and Mn for the SRE delays
-.save all @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
-
 .include nodeset.inc
+
+* Without nodesets on the gate and ea_out, 1 of 10 mismatch samples at ss_2v2_70C and 2 of
+* 10 at tt_2v8_27C started from a false point (vout at 1.39 to 2.48 V). At 0.05 mA the gate
+* sits about 0.8 V and ea_out about 1.2 V below vin.
+.nodeset v(xdut.gate)={vdd-0.8} v(xdut.ea_out)={vdd-1.2}
+
+* drive currents of Mp and Mn for the SRE delays, saved before the transient
+.include drive_probes.inc
+.control
+save all $mn_saves $mp_saves
+.endc
 .include loadstep.inc
 .include sre_delays.inc
 

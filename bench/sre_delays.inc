@@ -1,13 +1,13 @@
 * SRE delays in the load step: Mn on the load rise at 10 us, Mp on the load fall at 30 us
 * A drive device counts as on above 10 uA. The on delay runs from the load edge, the off
 * delay from the gate reaching 90 % of its swing. A device that never fires reads an on
-* delay of 1 s and a negative off delay.
+* delay of 1 s and a negative off delay. drive_probes.inc names the device currents.
 
 .control
 set noaskquit
 set num_threads=1
-let mn_id = abs(@m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
-let mp_id = abs(@m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let mn_id = abs($mn_sum)
+let mp_id = abs($mp_sum)
 meas tran gate_light avg v(xdut.gate) from=8u to=10u
 meas tran gate_heavy avg v(xdut.gate) from=28u to=30u
 let swing = abs(gate_heavy - gate_light)

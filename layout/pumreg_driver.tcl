@@ -48,7 +48,7 @@ set sspull_units 4
 
 # MIM groups: top bottom side units
 set up_caps [list upb vout 30 $up_cap_units]
-set other_caps [list {outsense shift 30 1} [list boost vout 30 $boost_cap_units] {busy vin 10 1} \
+set other_caps [list {outsense shift 30 1} [list boost vout 30 $boost_cap_units] {sscmp vin 10 1} \
     {enable vss 5 1}]
 
 set ports {vin vss vout in out outsense isense psense fb vref nb pb}
@@ -371,10 +371,9 @@ lappend strips [list nfet [mos_misc nfet [list \
     {2 1 {vin n2} nfloor} \
     {8 1 {nfloor nfloor_mid} nfloor} \
     [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
-    {8 0.5 {psense cnv} enable} \
-    {8 1 {busy sstail} fb} \
+    {8 1 {sscmp sstail} fb} \
     {1 8 {ssref sstail} vref} \
-    {2 1 {enable vss} busy} \
+    {2 1 {enable vss} sscmp} \
     {2 1 {busy vss} enable}]]]
 
 # release boost, right under Mbc in the row above, so that bth stays local
@@ -387,7 +386,7 @@ lappend strips [list pfet [mos_misc pfet [list \
 # isense copies and the boost detector
 set isense_row [centroid [list \
     [list {{isense vss} isense} $isense_units] \
-    [list {{cnv vss} isense} $cnv_units] \
+    [list {{psense vss} isense} $cnv_units] \
     {{{bdlim vss} isense} 1} \
     {{{boost bdlim} boost} 1} \
     {{{bth blim} boost} 1} \
@@ -466,11 +465,11 @@ lappend strips [list pfet [mos_misc pfet [list \
     {2 1 {n1 vss} pceil} \
     {1.26 3 {boost vin} psense} \
     [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
-    {2 1 {sstop vin} enable} \
-    {2 2 {ssref sstop} ssref} \
-    {2 2 {busy sstop} ssref} \
-    {2 2 {ssref sstop} ssref} \
-    {1 20 {busy vin} pb}]]]
+    {2 1 {busy vin} enable} \
+    {2 2 {ssref vin} ssref} \
+    {2 2 {sscmp vin} ssref} \
+    {2 2 {ssref vin} ssref} \
+    {1 20 {sscmp vin} pb}]]]
 
 # shift resistor, one chain of equal segments, with shift at the end nearest the trunks
 lappend strips [list res [list [res_item shift outsense \

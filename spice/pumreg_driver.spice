@@ -5,8 +5,8 @@
 * grows with the pass current through the sense copy. A quarter of the input device (M1b)
 * feeds the Mn detector directly, with only n2's capacitance between the pair and Mn, and a
 * release boost lifts in while vout rises fast, and an up-step boost pulls out down while
-* vout falls fast. A one-shot soft start keeps Mn off and the tail at its fixed part until
-* fb first nears vref.
+* vout falls fast. While fb is more than about 0.3 V below vref, a soft start keeps Mn and
+* the up-step boost off and pulls in down.
 
 .subckt pumreg_driver vin vss vout in out outsense isense psense fb vref nb pb
 
@@ -110,32 +110,34 @@ xsns1 isense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16
 xsns2 isense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsns3 isense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* isense copy to the top, cut off by the soft start
-xcnv1 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnv2 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnv3 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswitch psense enable cnv vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* isense copy to the top
+* It is not cut during the soft start. With the soft start no longer latched, a cut tail gave
+* a second DC state at 5 mA (vout at -5 V, busy high, the driver too weak to pull the gate
+* down), and the operating points of stb and psrr landed on it.
+xcnv1 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnv2 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnv3 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsns1 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsns2 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsns3 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * soft-start comparator
-* Msf is 64 times stronger than Msr and its load mirror is 1:2, so busy falls once fb is
-* 0.3 to 0.35 V below vref. busy is held high by a weak pull-up while both inputs are low.
-* The comparator is supplied through xsstop, which opens once the latch is set. Gating
-* its tail instead leaves a path backwards through Msf into the latched busy node.
-xsstop sstop enable vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Msf is 64 times stronger than Msr and its load mirror is 1:2, so sscmp is high while fb is
+* more than 0.3 to 0.35 V below vref. sscmp is held high by a weak pull-up while both inputs
+* are low. The comparator is not latched: if the supply ramp carries vout past the threshold
+* before the loop is up, the output falls back and busy returns, so the start-up pull is
+* there until the loop holds vout (a latch set by the ramp left vout to climb on the EA's
+* own current, 60 us at ss_2v2_0C with the drawn wiring). One bias unit, always on.
 xsstail sstail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsf busy fb sstail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsf sscmp fb sstail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsr ssref vref sstail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssd1 ssref ssref sstop vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssd2 ssref ssref sstop vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsso busy ssref sstop vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsspu busy pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssd1 ssref ssref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssd2 ssref ssref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsso sscmp ssref vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspu sscmp pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* busy rides up with vin during the supply ramp and enable stays low, so the latch
-* always powers up unset
-xssbusy busy vin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* sscmp rides up with vin during the supply ramp and enable stays low
+xssbusy sscmp vin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xssen enable vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * start-up pull on in, 2 uA while busy
@@ -147,12 +149,15 @@ xsspull_unit2 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=
 xsspull_unit3 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsspull_unit4 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* enable, inverse of busy, latches busy low once set
-* Nothing resets the latch while vin is up, so a later dip of fb in a load step leaves
-* the driver at full strength.
-xssinvn enable busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable, inverse of sscmp, and busy, inverse of enable
+* At rest sscmp sits on Msf's source, about 0.13 V, and the busy-gated devices leaked enough
+* at that level to slow upth (366 mV load steps in mismatch at ss_2v2_70C), so busy comes
+* from a CMOS inverter and is at ground. A load step dips fb by about 0.1 V, a third of the
+* threshold, so busy stays low in it and the driver keeps its full strength.
+xssinvn enable sscmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xssinvp enable pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsslatch busy enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbusyn busy enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbusyp busy enable vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slew-rate enhancement
 
@@ -272,9 +277,9 @@ xbp bth bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * wire loads, each net's total from the extraction of the drawn cell (make extract), put to vss
-* The top-level benches read Mn, Mp and Mb by device name, which the extracted netlist
-* renumbers, so this schematic stands in for the drawn driver there. upb, boost and shift
-* leave out the part across their own MIM capacitors.
+* The sign-off runs the extracted cell; these stand in for its wiring where the schematic runs
+* (--schematic, and the copy without SRE). upb, boost and shift leave out the part across their
+* own MIM capacitors.
 cw_out out vss 95f
 cw_in in vss 69f
 cw_tail tail vss 121f
@@ -286,7 +291,7 @@ cw_psense psense vss 97f
 cw_isense isense vss 26f
 cw_boost boost vss 72f
 cw_bth bth vss 17f
-cw_busy busy vss 116f
+cw_busy sscmp vss 116f
 cw_enable enable vss 107f
 
 .ends pumreg_driver

@@ -1,17 +1,24 @@
 """Known-answer tests of the measurements in bench/*.inc, on decks of ideal elements in tests/cases."""
 
+import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def run(deck):
-    done = subprocess.run(["ngspice", "-b", deck], cwd=CASES, capture_output=True, text=True, timeout=120)
+    # Each deck runs in its own folder, where drive_probes.inc writes its files, and $ROOT is
+    # left for the shell as the sign-off would have filled it in.
+    with tempfile.TemporaryDirectory() as folder:
+        done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=120, env={**os.environ, "ROOT": str(ROOT)})
     return {name: float(value) for name, value in VALUE.findall(done.stdout)}, done.stdout + done.stderr
 
 
@@ -37,6 +44,7 @@ def run(deck):
     ("iq_mn_larger.sp", {"ground_ua": 30.0, "mp_rest_ua": 2.0, "mn_rest_ua": 5.0, "sre_rest_ua": 5.0}),
     ("iq_offset_kept.sp", {"ground_ua": 33.0, "ea_input_mv": 30.0}),
     ("iq_mb_larger.sp", {"ground_ua": 35.0, "mp_rest_ua": 2.0, "mn_rest_ua": 3.0, "mb_rest_ua": 5.0, "sre_rest_ua": 5.0}),
+    ("iq_fingers_swapped.sp", {"ground_ua": 33.0, "mp_rest_ua": 5.0, "mn_rest_ua": 2.0, "sre_rest_ua": 5.0}),
     ("iq_mun_larger.sp", {"ground_ua": 34.0, "mp_rest_ua": 2.0, "mn_rest_ua": 3.0, "mb_rest_ua": 4.0, "mun_rest_ua": 6.0,
                           "sre_rest_ua": 6.0}),
     ("sre_delays_known.sp", {"sre_n_on_ns": 24.27, "sre_n_off_ns": 35.73, "sre_p_on_ns": 54.27, "sre_p_off_ns": 75.73}),

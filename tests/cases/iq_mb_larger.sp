@@ -20,5 +20,6 @@ vreference vref 0 1.2
 xdut vin ground vref vout stand_in_pumreg
 vground ground 0 0
 iload vout 0 50u
+.include ../../bench/drive_probes.inc
 .include ../../bench/iq.inc
 .end

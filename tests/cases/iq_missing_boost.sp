@@ -7,9 +7,9 @@ xdriver vin vss gate n1 n2 first_cut_driver
 vfb fb vref 0
 .ends
 
-.subckt first_cut_driver vin vss gate n1 n2
-xmp gate n1 vin vin sky130_fd_pr__pfet_g5v0d10v5
-xmn gate n2 vss vss sky130_fd_pr__nfet_g5v0d10v5
+.subckt first_cut_driver vin vss out n1 n2
+xmp out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5
+xmn out n2 vss vss sky130_fd_pr__nfet_g5v0d10v5
 .ends
 
 .subckt stand_in_pumreg vin vss vref vout
@@ -27,5 +27,6 @@ vreference vref 0 1.2
 xdut vin ground vref vout stand_in_pumreg
 vground ground 0 0
 iload vout 0 50u
+.include ../../bench/drive_probes.inc
 .include ../../bench/iq.inc
 .end

@@ -10,8 +10,9 @@ xloop vin vss vin gate n1 n2 vin stand_in_loop
 
 vin vin 0 2.8
 xdut vin 0 stand_in_pumreg
-.save all @m.xdut.xloop.xdriver.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xloop.xdriver.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+.include ../../bench/drive_probes.inc
 .control
+save all $mn_saves $mp_saves
 tran 0.1n 50u
 .endc
 .include ../../bench/sre_delays.inc

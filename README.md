@@ -31,7 +31,7 @@ microamperes while the driver's input pair is out of balance.
 
 The EA and the driver are the drawn core, laid out in Magic Tcl from the kit's device generators
 (layout/). Each is signed off on its own (signoff/pumreg_ea.toml, signoff/pumreg_driver.toml:
-DRC, LVS, extraction and one row), and the whole sign-off simulates the extracted EA.
+DRC, LVS, extraction and one row), and the whole sign-off simulates both extracted.
 
 | pumreg_ea | pumreg_driver |
 |---|---|
@@ -101,7 +101,13 @@ carry no DC current.
 | dropout | shift_mv, ea_input_mv | output near 1.8 V, EA input at both points |
 | stb, driver_stb | pm_deg, dc_gain_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
 | psrr | psrr_10k_db, psrr_1m_db, ea_input_mv | output near 1.8 V, EA input at the operating point |
-| iq | ground_ua, mp_rest_ua, mn_rest_ua, mb_rest_ua, mun_rest_ua, sre_rest_ua (largest of the four), ea_input_mv | Mp, Mn, Mb and Mun present, output near 1.8 V, EA input in the settled window |
+| iq | ground_ua, mp_rest_ua, mn_rest_ua, mb_rest_ua, mun_rest_ua, sre_rest_ua (largest of the four), ea_input_mv | Mp, Mn, Mb and Mun found, output near 1.8 V, EA input in the settled window |
+
+The extracted driver has its devices renumbered and split into fingers, some with drain and
+source swapped, so iq and loadstep do not name Mp, Mn, Mb and Mun. bench/drive_probes.inc writes
+ngspice's listing of the circuit, and scripts/probes.py finds each device in the driver instance
+by its type, gate net and channel nets and sums its fingers with the sign of their orientation.
+A device that is not found stops the run.
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
@@ -137,9 +143,11 @@ make test    # measurement tests, the drawn cells, then the whole signoff run (w
 
 `make corners` runs the sign-off alone, and `CORNER=ss_2v2_0C make typ` runs the benches at
 another corner. `make layout` draws both cells into build/layout, `make extract` extracts them,
-and `make cells` signs each off alone. The targets `post`, `model-check`, `datasheet` and
-`sweep-psrr` of the specification come later, with the real-number model and the datasheet;
-they are listed in signoff/pending until then.
+and `make cells` signs each off alone. `make post CORNER=ss_2v2_70C` runs the corner benches,
+load step first, at one corner; like every simulation of the sign-off it uses the extracted EA
+and driver. The targets `model-check`, `datasheet` and `sweep-psrr` of the specification come
+later, with the real-number model and the datasheet; they are listed in signoff/pending until
+then.
 
 `make crossings` runs the shortest bench of each block at the crossings of the ranges (slow and
 cold at 3.3 V, fast and hot at 2.2 V, passives against transistors) through bench/crossings.toml.

@@ -27,8 +27,8 @@ The driver adds two dv/dt paths on top of its current-detection SRE. The up-step
 from vout onto a PMOS diode, its copy compared with two bias units) switches Mun on while vout
 falls faster than about 0.1 V/us and pulls the gate down at once. The release boost (3.6 pF from
 vout onto an NMOS diode biased from isense) lifts ea_out while vout rises fast from a heavy load.
-A start-up pull of 2 uA on ea_out, held only while the soft-start latch is unset, lets vout rise
-faster than the EA's tail over Cc allows.
+A start-up pull of 2 uA on ea_out, held while the soft-start comparator sees fb more than about
+0.3 V below vref, lets vout rise faster than the EA's tail over Cc allows.
 
 With the kit's devices, `signoff sim signoff/pumreg.toml stb --corner tt_2v8_27C` with the EA
 extracted (commit 1c55b1b) gave 59.1, 53.6 and 57.6 degrees at 0.05, 0.5 and 5 mA, and 58.2 to
@@ -192,7 +192,7 @@ The class-AB loop's start-up pull fixed it (below).
 During the supply ramp the bias is not up, so the boost's threshold units carry nothing, while
 the ramp pulls current through the boost capacitor. Mun held the gate at ground and vout
 followed vin to 2.39 V (startup at tt_2v8_27C, start-up peak row). A device on upth gated by
-the soft start's busy now holds Mun off until the latch sets.
+the soft start's busy now holds Mun off until fb is within about 0.3 V of vref.
 
 ### Start-up took 60 us through Cc
 
@@ -238,6 +238,59 @@ For the release, bth is the diode node of Mbp and carries Mb's gate. Attempts wi
 1.992 V; 5.4 pF and a threshold of 1.2 times the rest current instead of 1.5, 1.976 V, but that
 threshold fired at rest in 8 of 360 mismatch runs of iq and voided them, so it went back to 1.5.
 With bth at 20 fF the peak is 1.971 V (30 fF: 1.979 V), so bth is drawn local too.
+
+### The drawn driver's wiring undid the start-up
+
+With the extracted driver in place of its schematic, startup read 40.0 us at tt_2v8_27C, 52.3 us
+at ss_2v2_70C and over 60 us at ss_2v2_0C (against 23.3 and 31.8 us with the schematic), with
+the soft start still latched. Waveforms from a copy of the ss_2v2_0C run folder showed why.
+During the supply ramp nothing biases the gate, and the pass device carried vout up with vin
+to 1.89 V at 9.2 us. fb passed the soft-start threshold, the latch set at about 14 us and
+stopped the 2 uA start-up pull, and the EA then turned the pass device off and slewed ea_out
+back down on its own current while vout fell to 0.92 V and climbed again at 0.05 V/us. In
+the schematic the 67 fF wire estimate on n1 held Mp's gate low during the ramp, so Mp kept
+the pass device off and vout never passed the threshold. The extraction puts about as much of
+n1 to vin as to vss, so n1 rose with vin and Mp stayed off. That was a property of the
+estimate and not a design feature.
+
+The soft-start comparator is no longer latched, so busy returns whenever fb is more than
+about 0.3 V below vref, and the start-up pull stays until the loop holds vout. A copy of the
+same run folder with the latch device and the comparator's supply switch tied off settled in
+32.5 us. With both devices removed from the schematic and the drawing (`signoff run
+signoff/pumreg_driver.toml` passes DRC and LVS), startup at the four sign-off corners gave
+23.2 to 33.3 us and peaks of 1.80 V, and at the five crossings 22.6 to 49.8 us (ss_3v3_0C) with
+peaks up to 1.914 V (ss_2v2_0C_rc_low, 2.04 V before). At ss_3v3_0C the ramp still carries
+vout to 1.78 V, the EA swings ea_out up to vin, and vout never falls far enough for busy to
+return, so ea_out comes down on the EA's own current and the figure is 0.2 us inside the
+limit. The comparator now draws its one bias unit at rest. A load step dips fb by about
+0.1 V, a third of the threshold, so the soft start stays out of load steps, which was the
+reason for the latch in the first place.
+
+Without the latch, busy rested on the comparator's tail node, about 0.13 V, and not at ground.
+Over 10 mismatch samples of loadstep at ss_2v2_70C, samples 1 and 4 gave 366 and 361 mV, with
+the up-step boost switching off and on as vout bounced. A copy of sample 1's run folder with a
+pull-down on busy from enable gave 175.7 mV, so the leak of the busy-gated devices at 0.13 V was
+enough to slow upth, which charges on a few nanoamperes. The comparator's output is now sscmp,
+and busy comes from a CMOS inverter on enable (the latch device's place in the drawing and the
+supply switch's place for its PMOS), so it rests at ground. The same runs then showed false DC
+points at the start of the load step (vout at 1.39 V in one sample at ss_2v2_70C, 1.55 and
+2.48 V in two of ten at tt_2v8_27C), which nodesets on the gate and ea_out in the load-step
+bench, and on sscmp in every bench, removed in copies of those run folders.
+
+The plain comparator also gave the regulator a second DC state. The soft start used to cut
+the load-scaled part of the driver's tail (a switch between the isense copy and the psense
+diode). With a 5 mA load and busy high, the driver's fixed tail could not pull the gate down
+far enough, so fb stayed low and busy stayed high: the operating points of stb, driver_stb and
+psrr at 0.5 mA and above landed there (vout at -5.1 V under the bench's current-source load,
+with gmin and source stepping failing) at tt_2v8_27C. The latch had hidden this, since its
+nodeset held busy low. The switch is gone, so the tail follows the pass current during the
+soft start too. With that, the operating points converge at once (55.6 degrees at 5 mA at
+typical, as with the latched driver), and startup gave 15.4 to 31.0 us at the four sign-off
+corners and 21.1 and 22.1 us at ss_2v2_0C_rc_low and ss_3v3_0C, with peaks of 1.84 V at most
+(copies of the run folders, then `signoff sim ... --samples 0` at the four corners). The
+main-loop margin at ss_2v2_70C and 5 mA is 44.6 degrees with this driver extracted, against
+45.3 with the latched driver extracted and 45.6 with this driver's schematic and its wire
+estimates (copies of the same stb run folder).
 
 ### A DC sweep point landed on a false point
 
@@ -333,10 +386,10 @@ with it, at typical) comes from the up-step boost. The Mn turn-on row stays open
 - Mp turned off 85 ns late at 0.05 mA, because n1 swung to ground and a sub-microampere excess
   had to recharge it. n1 and n2 now sit on diode clamps (Mcp, Mcn) that Mp and Mn mirror 24:1,
   so the detector nodes swing about 1 V and Mp and Mn stop within a few ns.
-- The first soft start re-armed on every dip (above). It is now a one-shot latch, set when fb
-  first passes about 0.75 vref, with a MIM from busy to vin so it powers up unset. A first
-  latch still drew 1 uA backwards through the comparator; the comparator's supply is now cut
-  once the latch is set.
+- The first soft start re-armed on every dip (above). It became a one-shot latch, set when fb
+  first passes about 0.75 vref, with a MIM from busy to vin so it powers up unset, and the
+  comparator's supply cut once the latch was set. With the drawn driver the supply ramp set
+  that latch before the loop was up, so the comparator is plain again (next section).
 - The first series limits on I2 and I3 (6 units) degenerated the mirrors by 30 mV at rest; they
   are 12 units now.
 - The operating point at 5 mA converges with the clamped detectors and the new soft start.
