@@ -81,19 +81,23 @@ if strays lt 3.5
         alter iload dc = $&start_load
         alter @iload[pwl] = [ 0 $&start_load 1u $&start_load 2u $&resolve_load ]
         tran 20n 52u
-        meas tran resolved_vout avg v(vout) from=47u to=52u
-        meas tran earlier_vout avg v(vout) from=37u to=42u
-        meas tran resolved_fb avg v(xdut.xloop.fb) from=47u to=52u
-        meas tran resolved_vref avg v(vref) from=47u to=52u
-        let resolved_ea = 1000*(resolved_fb - resolved_vref)
-        let drift_mv = 1000*abs(resolved_vout - earlier_vout)
         set resolve_plot = $curplot
+
+        * window averages on an even time grid, since meas would print each as a figure
+        linearize v(vout) v(xdut.xloop.fb) v(vref)
+        set even_plot = $curplot
+        let last_window = time ge 47u
+        let earlier_window = (time ge 37u)*(time le 42u)
+        let resolved_vout = mean(v(vout)*last_window)/mean(last_window)
+        let earlier_vout = mean(v(vout)*earlier_window)/mean(earlier_window)
+        let resolved_ea = 1000*mean((v(xdut.xloop.fb) - v(vref))*last_window)/mean(last_window)
+        let drift_mv = 1000*abs(resolved_vout - earlier_vout)
         setplot $sweep_plot
-        let vout_point[point] = {$resolve_plot}.resolved_vout
-        let ea_input[point] = {$resolve_plot}.resolved_ea
-        let resolve_drift_mv[point] = {$resolve_plot}.drift_mv
+        let vout_point[point] = {$even_plot}.resolved_vout
+        let ea_input[point] = {$even_plot}.resolved_ea
+        let resolve_drift_mv[point] = {$even_plot}.drift_mv
         let resolved[point] = 1
-        destroy $resolve_plot
+        destroy $even_plot $resolve_plot
         echo "Note: the point at $&resolve_supply V and $&resolve_load A solved again from $&start_load A"
       end
     end
