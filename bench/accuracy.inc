@@ -24,10 +24,11 @@ let points = length(vout_point)
 let index = vector(points)
 
 * regulation at every point: a loop that holds its output keeps the EA input at its own
-* offset, the same at every point to microvolts, while a false point departs from the rest
+* offset, the same at every point to within half a millivolt, while a false point departs from
+* the rest
 let ea_input = 1000*(v(xdut.xloop.fb) - v(vref))
 
-* the EA input that most points share
+* the EA input that most points share, and the points more than half the allowed spread from it
 let sharing = 0*index
 let point = 0
 while point < points

@@ -64,6 +64,7 @@ def test_known_answer(deck, figures):
     ("accuracy_false_point.sp", "err_pct"),
     ("accuracy_transient_moves.sp", "err_pct"),
     ("accuracy_unregulated_point.sp", "err_pct"),
+    ("accuracy_resolved_unsettled.sp", "err_pct"),
     ("dropout_false_point.sp", "shift_mv"),
     ("tian_false_point.sp", "pm_deg"),
     ("psrr_false_point.sp", "psrr_10k_db"),
