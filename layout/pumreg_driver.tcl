@@ -371,6 +371,7 @@ lappend strips [list nfet [mos_misc nfet [list \
     {2 1 {vin n2} nfloor} \
     {8 1 {nfloor nfloor_mid} nfloor} \
     [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
+    {8 0.5 {psense cnv} vin} \
     {8 1 {sscmp sstail} fb} \
     {1 8 {ssref sstail} vref} \
     {2 1 {enable vss} sscmp} \
@@ -386,7 +387,7 @@ lappend strips [list pfet [mos_misc pfet [list \
 # isense copies and the boost detector
 set isense_row [centroid [list \
     [list {{isense vss} isense} $isense_units] \
-    [list {{psense vss} isense} $cnv_units] \
+    [list {{cnv vss} isense} $cnv_units] \
     {{{bdlim vss} isense} 1} \
     {{{boost bdlim} boost} 1} \
     {{{bth blim} boost} 1} \

@@ -113,10 +113,13 @@ xsns3 isense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16
 * isense copy to the top
 * It is not cut during the soft start. With the soft start no longer latched, a cut tail gave
 * a second DC state at 5 mA (vout at -5 V, busy high, the driver too weak to pull the gate
-* down), and the operating points of stb and psrr landed on it.
-xcnv1 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnv2 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnv3 psense isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* down), and the operating points of stb and psrr landed on it. The copies still sit behind
+* the old switch's device, now with its gate on vin: without it the up-step dip at ss_2v2_70C
+* grew from 176.5 to 181.0 mV (copies of one loadstep run folder).
+xcnv1 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnv2 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnv3 cnv isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnvcas psense vin cnv vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsns1 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsns2 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsns3 psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -283,14 +283,14 @@ diode). With a 5 mA load and busy high, the driver's fixed tail could not pull t
 far enough, so fb stayed low and busy stayed high: the operating points of stb, driver_stb and
 psrr at 0.5 mA and above landed there (vout at -5.1 V under the bench's current-source load,
 with gmin and source stepping failing) at tt_2v8_27C. The latch had hidden this, since its
-nodeset held busy low. The switch is gone, so the tail follows the pass current during the
-soft start too. With that, the operating points converge at once (55.6 degrees at 5 mA at
-typical, as with the latched driver), and startup gave 15.4 to 31.0 us at the four sign-off
-corners and 21.1 and 22.1 us at ss_2v2_0C_rc_low and ss_3v3_0C, with peaks of 1.84 V at most
-(copies of the run folders, then `signoff sim ... --samples 0` at the four corners). The
-main-loop margin at ss_2v2_70C and 5 mA is 44.6 degrees with this driver extracted, against
-45.3 with the latched driver extracted and 45.6 with this driver's schematic and its wire
-estimates (copies of the same stb run folder).
+nodeset held busy low. The switch now has its gate on vin, so the tail follows the pass
+current during the soft start too. With the switch taken out altogether, the operating points
+converged at once (55.6 degrees at 5 mA at typical, as with the latched driver), and startup
+gave 15.4 to 31.0 us at the four sign-off corners and 21.1 and 22.1 us at ss_2v2_0C_rc_low and
+ss_3v3_0C, with peaks of 1.84 V at most (copies of the run folders, then `signoff sim ...
+--samples 0` at the four corners). But the up-step dip at ss_2v2_70C grew from 176.5 to
+181.0 mV and the main-loop margin there at 5 mA fell to 44.6 degrees (45.3 with the latched
+driver extracted), so the device stays in series with the copies, always on.
 
 ### A DC sweep point landed on a false point
 
