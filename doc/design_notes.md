@@ -308,9 +308,26 @@ read 2.05 V. With 400 iterations a point that point and a like one at ss_2v2_0C 
 folders). 1000 iterations did too, but made every accuracy run about three times as long, and
 the whole sign-off took 30 minutes. 400 is not enough everywhere: after a 0.06 um change of one
 drain perimeter (commit 5d3c581), CI voided ss_2v2_0C sample 1, where the point at 3.3 V and
-3.515 mA read 2.12 V between regulated neighbours. A per-point solve that can't land on a
-false point (a quasi-static transient sweep, or a second solve of the voided point only) is
-still to be built.
+3.515 mA read 2.12 V between regulated neighbours.
+
+The log of every accuracy run shows why. Newton never solves a sweep point from the point
+before it: each of the 33 points uses up its 400 iterations and is then solved from scratch by
+gmin stepping. At that point of ss_2v2_0C sample 1, dynamic and true gmin stepping and source
+stepping all failed, and ngspice's last fallback, the transient operating point, settled at
+2.118 V. A standalone op at the same point converged to the regulated 1.797135 V, so the
+outcome depends on the state that the failed Newton leaves behind, which is likely why the
+iteration count moved it. Scratch runs of that sample also failed with 5000 iterations, with
+1 uA load steps, with looser reltol, vntol and abstol, with rshunt=1e12, gmin=1e-10 and with
+the Sparse solver, so a finer DC walk can't help. The bench now finds stray points (EA input
+more than 6 mV from the value most points share), solves each of up to three again as a
+transient that starts from the nearest regulated point of its row and ramps the load to the
+stray point's value over 1 us, reads vout and the EA input 45 to 50 us after the ramp, and
+only then judges the 12 mV spread and the worst point. A re-solved point must settle within
+5 mV between the 35 to 40 us and 45 to 50 us windows. Reading 15 to 20 us after the ramp left
+85 uV of the ramp's dip, enough to change sample 1's worst point. With `signoff sim
+signoff/pumreg.toml accuracy --samples 30` at the four corners on the circuit of commit
+42736e9, all 120 runs gave a figure, the worst 1.975 % (ss_2v2_70C sample 28), and sample 1 at
+ss_2v2_0C, the only point solved again, read 0.160 %.
 
 ### The release boost fired at rest at 3.3 V
 
