@@ -5,7 +5,9 @@
 set noaskquit
 set num_threads=1
 save v(vout) v(vref) v(xdut.xloop.fb) i(vground) $mp_saves $mn_saves $mb_saves $mun_saves
-tran 10n 40u
+* 20 us from the operating point, on 50 ns steps: 40 us on 10 ns steps gave the same figures
+* to four digits at tt_2v8_27C in a quarter of the time, and iq runs 391 times in the sign-off
+tran 50n 20u
 
 * A meas reads a device that is missing from the netlist as zero, so the currents go through
 * let first, which fails on a missing device and leaves the check below false.
@@ -16,13 +18,13 @@ let mun_wave = $mun_sum
 let probe_points = length(mp_wave) + length(mn_wave) + length(mb_wave) + length(mun_wave)
 let ea_input_wave = v(xdut.xloop.fb) - v(vref)
 
-meas tran level avg v(vout) from=30u to=40u
-meas tran ground_a avg i(vground) from=30u to=40u
-meas tran mp_a avg mp_wave from=30u to=40u
-meas tran mn_a avg mn_wave from=30u to=40u
-meas tran mb_a avg mb_wave from=30u to=40u
-meas tran mun_a avg mun_wave from=30u to=40u
-meas tran ea_input avg ea_input_wave from=30u to=40u
+meas tran level avg v(vout) from=15u to=20u
+meas tran ground_a avg i(vground) from=15u to=20u
+meas tran mp_a avg mp_wave from=15u to=20u
+meas tran mn_a avg mn_wave from=15u to=20u
+meas tran mb_a avg mb_wave from=15u to=20u
+meas tran mun_a avg mun_wave from=15u to=20u
+meas tran ea_input avg ea_input_wave from=15u to=20u
 let ground_ua = 1e6*ground_a
 let mp_rest_ua = 1e6*abs(mp_a)
 let mn_rest_ua = 1e6*abs(mn_a)

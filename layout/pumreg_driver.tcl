@@ -357,7 +357,7 @@ set up_row [mos_row nfet 2 4 1 [centroid [list \
     [list {{upth vss} nb} $uth_units] \
     {{{upb vss} nb} 1}]]]
 lappend strips [list nfet [concat [lrange [mos_misc nfet {
-    {2 0.5 {out vss} upth}
+    {1.5 0.5 {out vss} upth}
     {0.42 0.5 {upth vss} busy}
     {1.5 4 {upth vss} nb}}] 0 end-1] $up_row]]
 lappend strips [list pfet [mos_row pfet 8 1 1 {{{upb vin} upb} {{upth vin} upb}}]]

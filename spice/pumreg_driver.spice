@@ -240,6 +240,8 @@ cw_upth upth vss 10f
 * upth must stay small: 11 fF of wiring on it took the up-step dip at ss_2v2_70C from 177 to
 * 209 mV, so Mun is short (less gate) and the unset device is minimum width. Mun above
 * W/L 4 rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
+* Mun at W/L 4 also rang at ff_2v2_70C (25 MHz, Mun firing and the driver pulling the gate
+* back in turn), 185 mV and up to 348 mV in mismatch. W/L 3 settles there (170 mV).
 * The diode and copy at W = 8 um gave 175 mV with the drawn wiring, against 186 mV at 4 um.
 xcup1 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcup2 upb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -252,7 +254,7 @@ xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 p
 * soft start holds Mun off, since the bias and the threshold units are not up during the
 * supply ramp, and Mun would hold the gate low and let vout follow vin.
 xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * end of slew-rate enhancement
 

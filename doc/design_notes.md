@@ -292,6 +292,49 @@ ss_3v3_0C, with peaks of 1.84 V at most (copies of the run folders, then `signof
 181.0 mV and the main-loop margin there at 5 mA fell to 44.6 degrees (45.3 with the latched
 driver extracted), so the device stays in series with the copies, always on.
 
+### Main-loop margin and ringing at ss_2v2_70C_rc_low
+
+At the crossing ss_2v2_70C_rc_low the main loop's margin at 5 mA was 35.6 degrees and the load
+step rang (397.8 mV, release peak 1.984 V). Copies of that stb run folder with the resistor and
+capacitor corners split gave 35.6 degrees with both low, 46.3 with both high, 46.2 with low
+resistors and high capacitors, and 36.8 with high resistors and low capacitors. Low MIM is the
+cause: every capacitor of the minor loop drops about 11 %, and the crossover moves from 10.3 to
+13.7 MHz. Restoring one group at a time to its high value recovered 4.4 degrees (the 500 pF
+output capacitor), 2.7 (the ea_out damping capacitor), 1.2 (the comp and fold damping), 6 (the
+driver's shift bypass), and Cc cost 3. A resistor that tracks the loop therefore can't mend it.
+The ringing was mostly the up-step boost: Mun fired, vout bounced to about 2.0 V, Mun let go,
+the driver pulled the gate back to ea_out + 0.36 V while ea_out still sat at its light-load
+level, and vout fell again at about 12 V/us, for about 3.5 us.
+
+Three attempts in the EA (scratch copies of the run folders with the EA schematic):
+1. A larger ea_out damping capacitor, 10.8 and 14.4 pF behind 4.5 kOhm: 5 mA margins of 47.5
+   and 52.1 degrees at rc_low, but load steps of 237 and 303 mV at ss_2v2_70C, because ea_out
+   then slews through more capacitance on the EA's microamperes.
+2. A PMOS in triode as the ea_out damping resistor, gate on ea_out (load-tracking): w = 16 um
+   gave 37.5 degrees at rc_low and 42.6 at 0.5 mA at typical, w = 32 um 25.2 degrees; its own
+   threshold corner moves it more than the resistor corner does.
+3. Stronger damping on comp and both fold nodes (9 pF behind 3.2 kOhm on comp, 3.6 pF behind
+   6.4 kOhm on each fold node, 7.7 kOhm behind the ea_out capacitor), drawn and extracted:
+   46.1 degrees and 322.9 mV at rc_low, every sign-off row met, but 1 MHz rejection at typical
+   fell from 21.3 to 16.4 dB, the 0.05 mA margins from about 58 to 50 degrees, and the
+   ff_2v2_70C release peak rose to 1.9806 V. A heavier sizing met the crossing in scratch
+   (173.4 mV, 48 degrees) but left 0.05 mA margins of 37.8 to 40.6 degrees at the sign-off
+   corners and a 52.1 us start-up. Neither was kept.
+
+Mun at W/L 3 instead of 4 (next section) took the rc_low load step to 190.8 mV with the EA
+unchanged, so the rest of that miss is the boost and not the loop.
+
+### The up-step boost rang at ff_2v2_70C
+
+At ff_2v2_70C the up step read 185.1 mV. It was no slow sag: Mun and the driver's pull-up took
+the gate in turn at about 25 MHz, and two mismatch samples rang to 348 mV. On one netlist, Mun
+at w = 1.75 um gave 159 to 186 mV in mismatch there (still ringing a little) and w = 1.5 um (W/L
+3) 161 to 176 mV, against 171 to 182 mV at ss_2v2_70C, where w = 2 um gave 170 to 198 mV. A
+res_high_po source resistor under a w = 2 um Mun (l = 3.2 and 6.3 um) gave 169.7 and 171.5 mV
+at ff_2v2_70C but 183.6 and 198.0 mV at ss_2v2_70C, which needs Mun's full current. Mun is
+now w = 1.5 um. A threshold of two units instead of one and a half gave 321.5 mV at
+ff_2v2_70C.
+
 ### A DC sweep point landed on a false point
 
 In the accuracy bench, one point of some mismatch samples (2.2 V, 2.525 mA) failed Newton's 50
@@ -362,6 +405,18 @@ load-scaled tail units instead of nine gave 47.2 degrees but raised the ss_2v2_7
 199 mV and cut the 0.5 mA loop margin at ff_3v3_0C to 42.8 degrees; seven and eight units put the
 driver loop's crossing at 125 kHz (-91 degrees); twice the shift bypass capacitor gave 40.1
 degrees and half of it 39.8 degrees. The row stays open.
+
+Scratch runs show the non-dominant poles are the output mirrors:
+
+| Change | tt_2v8_27C, 5 mA | ss_3v3_0C, 5 mA | ss_2v2_70C up step |
+|---|---|---|---|
+| none | 42.4 deg | 40.0 deg | 171 mV |
+| pmir mirror (xmpd, xmpu) at l = 1 um | 54.5 deg | 52.1 deg | 184.0 mV |
+| da1 and da2 mirrors at l = 1 um | 47.1 deg | 45.6 deg | 179.5 mV |
+| both | 60.5 deg | 59.0 deg | not run |
+
+A faster driver fights Mun harder after the up step, so the margin needs an up-step boost that
+holds once fired, or an ea_out that moves with the gate, before the mirrors can be shortened.
 
 ### Mn and Mp no longer fire
 
