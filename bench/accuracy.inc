@@ -1,9 +1,10 @@
 * worst output error over input 2.2 to 3.3 V and load 0.05 to 5 mA
 
-* Newton gets 400 iterations a point: with 50, and in some samples with 200, it failed at one
-* point, and the fallback settled at a false point (vout at -3.8 V or 2.05 V); 1000 took three
-* times as long a run
-.option itl2=400
+* Newton gets 50 iterations a point. It solves no point of the sweep from its neighbour at any
+* count (gmin stepping solves each), so 400 only spent time: an accuracy run took about 140 s
+* at ss_2v2_0C with the driver extracted, and 50 s with the same figures at 50. A point that
+* the fallback leaves on a false point is solved again below.
+.option itl2=50
 
 .control
 set noaskquit

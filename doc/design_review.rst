@@ -126,8 +126,9 @@ its extracted wire loads.
        up-step boost and a release boost in the driver. The damping resistor is fixed at
        6.4 kOhm (see T2).
      - loadstep at four corners and the release peak row. Met in the whole sign-off at
-       4dffa8e: 146.3 to 170.8 mV and 1.942 to 1.965 V. Over 10 mismatch samples at
-       ss_2v2_70C the step reaches 208.8 mV (2 of 10 over 180 mV), which is open.
+       17f8c62 (EA and driver extracted): 143.7 to 168.9 mV and 1.939 to 1.964 V. Over 10
+       mismatch samples at ss_2v2_70C the step reaches 188.2 mV (2 of 10 over 180 mV),
+       which is open.
    * - C2
      - The SRE changed nothing, and a dead SRE would go unseen.
      - bench passes a broken circuit
@@ -135,7 +136,8 @@ its extracted wire loads.
        the SRE part, including the up-step boost's capacitors.
      - In the class-AB loop Mn and Mp do not fire at any corner, so the Mn row stays open;
        the up-step boost carries the SRE's effect (352.6 mV without the SRE part, 160.0 mV
-       with it, typical). The fault fails load_step_excursion (caught, 4dffa8e).
+       with it, typical). The fault, patched into the schematic and the drawing alike,
+       fails load_step_excursion (caught at 17f8c62).
    * - C3
      - DC benches accepted false operating points (accuracy, dropout, driver_stb).
      - bench passes or fails on a wrong state
@@ -145,39 +147,40 @@ its extracted wire loads.
      - tests/cases accuracy_false_point.sp, dropout_false_point.sp, tian_false_point.sp,
        iq_false_point.sp (all must give no figure). Built and passing. At ae09b45 the check
        voided 6 of 120 accuracy runs and 1 of 360 iq runs. Two of those were a real state,
-       the release boost conducting at rest in one mismatch sample (fixed in 4dffa8e), and the
-       rest were single points that Newton did not solve in 200 iterations; none is voided
-       in the whole sign-off at 4dffa8e, but at 5d3c581 (0.06 um less drain perimeter on
-       one device) one point of ss_2v2_0C sample 1 lands on a false point again, so the
-       accuracy row is open.
+       the release boost conducting at rest in one mismatch sample (fixed in 42736e9), and the
+       rest were single points that Newton did not solve. accuracy now solves a stray point
+       again as a transient from its regulated neighbour (accuracy_false_point_mended.sp,
+       accuracy_unregulated_point.sp, accuracy_resolved_unsettled.sp); in the whole sign-off
+       at 17f8c62 all 120 runs gave a figure. Met.
    * - C4
      - Start-up 57.4 us at ss_2v2_0C, the EA slewing 16 pF on 1 uA.
      - blocks start-up
-     - Class-AB loop plus a 2 uA pull on ea_out while the soft-start latch is unset; Mun is
-       held off during the ramp.
+     - Class-AB loop plus a 2 uA pull on ea_out while the soft-start comparator sees fb
+       more than about 0.3 V below vref; Mn and Mun are held off meanwhile. The comparator is
+       not latched, since with the drawn driver the supply ramp set the latch early.
      - startup and start-up peak at four corners, and the fault startup_open. Met in the
-       whole sign-off at 4dffa8e (19.2 to 31.8 us, peak 1.80 V); the fault is caught.
+       whole sign-off at 17f8c62 (15.5 to 31.1 us, peak 1.83 V); the fault is caught.
    * - C5
      - Ground current over mismatch can exceed 40 uA while the typical row passes.
      - bench passes a broken circuit
      - Project row ground_current_mismatch, 30 samples at typical.
-     - Met in the whole sign-off at 4dffa8e, with 1.2 uA of margin in the worst sample
-       (38.8 uA).
+     - Missed in the whole sign-off at 17f8c62: 40.56 uA in the worst of 30 samples, 2 of
+       30 over 40 uA (the soft-start comparator now draws its bias unit at rest). Open.
    * - C6
      - The driver's shift node follows the gate through its bypass, so the gate overshoots.
      - minor
      - Bypass kept at 1.8 pF; twice and half of it were run and both lowered the driver's
        margin at 5 mA (40.1 and 39.8 degrees).
-     - driver_stb. The driver's margin at 5 mA is open: 42.4 degrees at tt_2v8_27C with
-       the drawn wire loads (4dffa8e).
+     - driver_stb. The driver's margin at 5 mA is open: 41.4 degrees at tt_2v8_27C with
+       the driver extracted (17f8c62).
    * - T1
      - The release from 5 mA starts with the damping capacitor on ea_out, so the fast charge
        gain is about 1.8.
      - blocks load step at ss_2v2_70C
      - Release boost, off at rest, on a 5.4 pF MIM from vout.
      - loadstep at four corners with the release peak row; iq prints Mb's rest current under
-       sre_rest_current, and Mun's beside it since 4dffa8e. With bth drawn local (17 fF) and
-       Mbr and Mbt long and wide the release peak is 1.942 to 1.965 V at 4dffa8e; met.
+       sre_rest_current, and Mun's beside it since 42736e9. With bth drawn local (17 fF) and
+       Mbr and Mbt long and wide the release peak is 1.939 to 1.964 V at 17f8c62; met.
    * - T2
      - The minor loop is least damped just under a damping trip.
      - bench passes a broken circuit
@@ -185,22 +188,23 @@ its extracted wire loads.
        triode was tried and left 33 to 40 degrees at 5 mA, and the up-step boost removed the
        reason for a high resistance at light load.
      - stb at 0.05, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin and
-       phase_margin_mid_load). Met at 4dffa8e: 46.3 degrees at worst (ss_2v2_70C, 5 mA),
-       54.4 degrees at worst between 1 and 2 mA.
+       phase_margin_mid_load). Met at 17f8c62: 45.2 degrees at worst (ss_2v2_70C, 5 mA),
+       53.3 degrees at worst between 1 and 2 mA.
    * - T3
      - Fold current scaled from the sense copy turns fold mismatch into output error.
      - blocks vout_accuracy if the lever is used
      - No fold current comes from the sense copy. The fixed fold current was doubled, which
        raised the EA offset to about 25 mV at fb in the worst of 30 samples.
      - accuracy over 30 samples at every corner, worst point confirmed by transient
-       (1.97 % worst in 120 runs at 4dffa8e, none voided; 1 run voided at 5d3c581).
+       (1.95 % worst in 120 runs at 17f8c62, none voided).
    * - T4
      - A whole run holds hundreds of transients.
      - minor (CI time)
      - .ci/run prints the time of the whole run.
-     - The rows of the whole sign-off took 1797 s on 8 cores at 4dffa8e, with 1000 Newton
-       iterations a point in accuracy; 400 iterations bring accuracy back to about its
-       earlier cost. .ci/run prints its own time.
+     - The rows of the whole sign-off took 2546 s on 8 cores at 17f8c62, most of it in
+       accuracy, whose every sweep point spent its 400 Newton iterations before gmin stepping
+       solved it; 50 iterations give the same figures in about a third of the time.
+       .ci/run prints its own time.
    * - T5
      - Fold sinks copied from the sense current latch the loop at the supply.
      - blocks phase_margin, hazard

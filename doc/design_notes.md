@@ -350,7 +350,7 @@ read 2.05 V. With 400 iterations a point that point and a like one at ss_2v2_0C 
 (2.75 V, 5 mA, 0.40 V) converge to the regulated point (scratch ngspice runs of the two run
 folders). 1000 iterations did too, but made every accuracy run about three times as long, and
 the whole sign-off took 30 minutes. 400 is not enough everywhere: after a 0.06 um change of one
-drain perimeter (commit 5d3c581), CI voided ss_2v2_0C sample 1, where the point at 3.3 V and
+drain perimeter (in commit 42736e9), CI voided ss_2v2_0C sample 1, where the point at 3.3 V and
 3.515 mA read 2.12 V between regulated neighbours.
 
 The log of every accuracy run shows why. Newton never solves a sweep point from the point
@@ -371,6 +371,12 @@ only then judges the 12 mV spread and the worst point. A re-solved point must se
 signoff/pumreg.toml accuracy --samples 30` at the four corners on the circuit of commit
 42736e9, all 120 runs gave a figure, the worst 1.975 % (ss_2v2_70C sample 28), and sample 1 at
 ss_2v2_0C, the only point solved again, read 0.160 %.
+
+With the driver extracted, an accuracy run took about 140 s at ss_2v2_0C, and the whole
+sign-off at 17f8c62 took 2546 s for its rows, most of it in accuracy. Since Newton solves no
+point from its neighbour at any iteration count, the 400 iterations only delayed gmin stepping.
+A copy of ss_2v2_0C sample 1's run folder gave the same figures (0.2124 %, spread 0.302 mV)
+with 50 and 20 iterations in about 48 s, so the bench now sets 50.
 
 ### The release boost fired at rest at 3.3 V
 
