@@ -145,7 +145,7 @@ xssen enable vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * start-up pull on in, 2 uA while busy
 * The EA alone lifts vout at its tail current over Cc_n and Cc_p, about 0.05 V/us, which took
-* 60 us from the 10 us ramp. The pull stops when the latch sets, 0.3 V short of regulation.
+* 60 us from the 10 us ramp. The pull stops once fb is within about 0.3 V of vref.
 xsspull in busy sspull vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsspull_unit1 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsspull_unit2 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -157,6 +157,7 @@ xsspull_unit4 sspull nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=
 * at that level to slow upth (366 mV load steps in mismatch at ss_2v2_70C), so busy comes
 * from a CMOS inverter and is at ground. A load step dips fb by about 0.1 V, a third of the
 * threshold, so busy stays low in it and the driver keeps its full strength.
+* The inverter's pair has the size of the enable pull-down; it only drives gates.
 xssinvn enable sscmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xssinvp enable pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbusyn busy enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -238,7 +239,7 @@ cw_upth upth vss 10f
 * without waiting for the EA and the pair, and lets go as soon as the pass current has caught
 * up with the load.
 * upth must stay small: 11 fF of wiring on it took the up-step dip at ss_2v2_70C from 177 to
-* 209 mV, so Mun is short (less gate) and the unset device is minimum width. Mun above
+* 209 mV, so Mun is short (less gate) and its soft-start device is minimum width. Mun above
 * W/L 4 rang at ss_2v2_70C, and 1.8 pF gave 182 mV there against 175 mV with 5.4 pF.
 * Mun at W/L 4 also rang at ff_2v2_70C (25 MHz, Mun firing and the driver pulling the gate
 * back in turn), 185 mV and up to 348 mV in mismatch. W/L 3 settles there (170 mV).
@@ -296,7 +297,8 @@ cw_psense psense vss 97f
 cw_isense isense vss 26f
 cw_boost boost vss 72f
 cw_bth bth vss 17f
-cw_busy sscmp vss 116f
-cw_enable enable vss 107f
+cw_sscmp sscmp vss 104f
+cw_busy busy vss 58f
+cw_enable enable vss 106f
 
 .ends pumreg_driver
