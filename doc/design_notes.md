@@ -292,6 +292,15 @@ ss_3v3_0C, with peaks of 1.84 V at most (copies of the run folders, then `signof
 181.0 mV and the main-loop margin there at 5 mA fell to 44.6 degrees (45.3 with the latched
 driver extracted), so the device stays in series with the copies, always on.
 
+### The ground current over mismatch went over 40 uA
+
+In the whole sign-off at 17f8c62 the ground current at tt_2v8_27C read 36.18 uA without
+mismatch and 34.56 to 40.56 uA over 30 samples, 2 of them over 40 uA (the earlier record was
+38.8 uA at worst). The soft-start comparator now keeps its bias unit at rest, which adds
+about 0.4 uA, and every device added or removed in the driver moved the mismatch draws, so the
+worst sample is not the same draw as before. The excess over the nominal figure was not traced
+to a block, and nothing has been tried yet; the row is in signoff/pending.
+
 ### Main-loop margin and ringing at ss_2v2_70C_rc_low
 
 At the crossing ss_2v2_70C_rc_low the main loop's margin at 5 mA was 35.6 degrees and the load
