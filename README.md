@@ -24,7 +24,7 @@ microamperes while the driver's input pair is out of balance.
     |  +-------- comp (NMOS cascode source) <------ Cc_n 7.2 pF -----------------+
     | fb = vout / 1.5                                                          |
  +--+--------------------------------------------------------------------------+-+
- | pumreg_divider, res_high_po, two units over four                             |
+ | pumreg_divider, res_high_po, three units over six                            |
  +------------------------------------------------------------------------------+
  pumreg_bias (beta multiplier with start-up) gives nb, pb, ncas, pcas to the EA and driver
 ```
@@ -65,7 +65,7 @@ their extracted layouts, with their wiring capacitance. Everything else is schem
 | Mn turn-on from the start of the up edge (project row) | at most 60 ns | never | never | missed |
 | Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 188.2 mV (ss_2v2_70C, sample 2), 2 of 20 over | missed |
 | Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 56.6 / 58.8 / 59.6 deg | 53.3 deg (ff_3v3_0C, 1 mA) | met |
-| Ground current over 30 samples (project row) | at most 40 uA | | 40.56 uA (sample 17), 2 of 30 over | missed |
+| Ground current over 30 samples (project row) | at most 40 uA | | 38.38 uA (sample 17), from `signoff sim ... iq --samples 30` at the divider change | met |
 | SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.29 uA (ff_3v3_0C, 0.05 mA, sample 28), 360 runs | met |
 | Recovery to 1 % after the step (stretch) | at most 2 us | 9.2 us | 11.6 us | missed |
 | Supply rejection at 1 MHz (stretch) | at least 22 dB | 20.8 dB | 20.1 dB | missed |

@@ -298,8 +298,22 @@ In the whole sign-off at 17f8c62 the ground current at tt_2v8_27C read 36.18 uA 
 mismatch and 34.56 to 40.56 uA over 30 samples, 2 of them over 40 uA (the earlier record was
 38.8 uA at worst). The soft-start comparator now keeps its bias unit at rest, which adds
 about 0.4 uA, and every device added or removed in the driver moved the mismatch draws, so the
-worst sample is not the same draw as before. The excess over the nominal figure was not traced
-to a block, and nothing has been tried yet; the row is in signoff/pending.
+worst sample is not the same draw as before.
+
+A scratch copy of the worst sample's iq run with each block's vss split out gave 1.95 uA in the
+bias, 4.38 uA in the EA, 24.86 uA in the driver and 4.99 uA in the divider without mismatch, and
+1.97, 4.29, 29.28 and 5.02 uA in sample 17. The whole excess is in the driver, and most of its
+devices carry 20 to 35 % more than nominal, so the driver's tail is larger in that draw. The
+pass device's sense copy carries the same 0.91 to 0.92 uA in both, which leaves the copies of
+isense into the tail (units of W/L 4 at l = 1 um in weak inversion) and the fixed tail units.
+
+The divider went from six 60 kOhm units (5 uA) to nine, three over six (3.3 uA), the value of
+the block budget in the architecture. The ground current at tt_2v8_27C is then 34.12 uA, and
+32.52 to 38.38 uA over 30 samples (`signoff sim signoff/pumreg.toml iq --corner tt_2v8_27C
+--samples 30`). With the new divider the main-loop margin stays at 45.3 degrees at worst
+(ss_2v2_70C, 5 mA), the load step at ss_2v2_70C reads 170.0 mV (168.9 mV in the whole sign-off at 17f8c62), and accuracy
+at tt_2v8_27C over 30 samples is 1.80 % at worst. The driver's spread is left as it is, so the
+row has 1.6 uA in hand.
 
 ### Main-loop margin and ringing at ss_2v2_70C_rc_low
 
