@@ -4,8 +4,13 @@
 A role is a device type, a gate net and the two channel nets, all named as inside the
 subcircuit, so the same roles find one schematic device or the many renumbered fingers of an
 extracted layout. The output is an ngspice file for `source` that sets, for each role,
-ROLE_saves (the vectors to save) and ROLE_sum (an expression for the current into the first
-channel net, with each finger signed by its orientation).
+ROLE_saves (the vectors to save) and ROLE_sum (an expression for the role's current, the sum of
+its fingers' magnitudes).
+
+The fingers of a role sit in parallel under one gate, so they all conduct the same way. The
+kit's BSIM4 devices report id in their own conduction frame, the same for a finger drawn with
+drain and source swapped, whereas a level-1 model signs it by the drawn drain; magnitudes are
+right for both.
 """
 
 import argparse
@@ -99,7 +104,7 @@ def transistors(body, subcircuits, path):
 
 
 def find_role(devices, kind, gate, first, second):
-    """Terms (sign, vector) of the devices of a type between two nets under one gate."""
+    """Terms (orientation, vector) of the devices of a type between two nets under one gate."""
     terms = []
     for vector, model, drain, device_gate, source in devices:
         if kind not in model or device_gate != gate:
@@ -129,7 +134,7 @@ def probes(listing, path, roles):
         if not terms:
             raise ProbeError(f"no {kind} with gate {gate} between {first} and {second} in {path}")
         saves = " ".join(vector for _, vector in terms)
-        total = " ".join(f"{sign} {vector}" for sign, vector in terms).lstrip("+ ")
+        total = " + ".join(f"abs({vector})" for _, vector in terms)
         out.append(f"set {name}_saves = ( {saves} )")
         out.append(f'set {name}_sum = "( {total} )"')
     out.append(".endc")

@@ -1,5 +1,7 @@
 """Tests of scripts/probes.py, which finds a role's transistors in an ngspice listing."""
 
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,27 +20,41 @@ def settings(text):
     return dict(line[4:].split(" = ", 1) for line in text.splitlines() if line.startswith("set "))
 
 
-def test_fingers_signed_by_orientation():
+def test_fingers_of_both_orientations_add():
     found = settings(probes.probes(LISTING, "xdut.xdriver", ["mp=pfet:n1:out:vin"]))
     first, second = DRIVER.format("x7", "pfet"), DRIVER.format("x3", "pfet")
     assert found["mp_saves"] == f"( {first} {second} )"
-    assert found["mp_sum"] == f'"( {first} - {second} )"'
+    assert found["mp_sum"] == f'"( abs({first}) + abs({second}) )"'
 
 
-def test_first_finger_swapped():
+def test_role_nets_in_either_order():
     found = settings(probes.probes(LISTING, "xdut.xdriver", ["mp=pfet:n1:vin:out"]))
     first, second = DRIVER.format("x7", "pfet"), DRIVER.format("x3", "pfet")
-    assert found["mp_sum"] == f'"( - {first} + {second} )"'
+    assert found["mp_sum"] == f'"( abs({first}) + abs({second}) )"'
+
+
+def test_swapped_finger_on_kit_models(tmp_path):
+    # Two equal fingers, one drawn with drain and source swapped, on the kit's BSIM4 models:
+    # the role's sum must be the current that both deliver into out, not their difference.
+    deck = (Path(__file__).parent / "cases" / "probes_kit_fingers.sp").read_text()
+    deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"])
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "ROOT": str(ROOT)})
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    assert "mp_ua" in values and "out_ua" in values, done.stdout[-2000:] + done.stderr[-2000:]
+    assert float(values["out_ua"]) > 20
+    assert float(values["mp_ua"]) == pytest.approx(float(values["out_ua"]), rel=1e-3)
 
 
 def test_type_and_gate_pick_the_device():
     found = settings(probes.probes(LISTING, "xdut.xdriver", ["mn=nfet:n2:out:vss"]))
-    assert found["mn_sum"] == f'"( {DRIVER.format("x4", "nfet")} )"'
+    assert found["mn_sum"] == f'"( abs({DRIVER.format("x4", "nfet")}) )"'
 
 
 def test_plain_mosfet_with_continuation():
     found = settings(probes.probes(LISTING, "xdut", ["top=plain_p:bias1:out:vin"]))
-    assert found["top_sum"] == '"( @m.xdut.mplain[id] )"'
+    assert found["top_sum"] == '"( abs(@m.xdut.mplain[id]) )"'
 
 
 @pytest.mark.parametrize("path, role", [

@@ -418,6 +418,19 @@ against 1.971 V). Mbt at w = 1.6 um and w = 1.4 um gave 1.973 V and 1.966 V; we 
 (1.11 times Mbr's W/L), for which the worst of 30 samples at each corner is 5.7e-5 uA (ss_2v2_70C)
 and the iq rest-current row gives 90 of 90 runs at ff_3v3_0C, the worst 0.40 uA (Mn).
 
+### The release boost's probe cancelled its own fingers
+
+iq read Mb's rest current as about 1e-25 uA at every corner, far below the leakage of a
+w = 64 um device. The extracted Mb is two fingers, one drawn with drain and source swapped, and
+scripts/probes.py gave the swapped finger a minus sign. The kit's BSIM4 devices report id in
+their own conduction frame, so both fingers read the same sign and the sum cancelled (two
+fingers of 16.7 uA each read 4.7e-14 uA on the kit's models). The level-1 stand-ins of the
+known-answer decks sign id by the drawn drain, which is why those tests passed. The probe now
+sums the fingers' magnitudes, and a test runs two swapped fingers on the kit's models. Mb's
+rest current then reads 5e-8 uA at tt_2v8_27C and 1e-8 uA at ff_3v3_0C at 0.05 mA, so the
+sre_rest_current row was not hiding a real miss. Mp, Mn and Mun are single devices in the
+drawing and read the same as before.
+
 ### The EA's offset tripped the regulation check
 
 Doubling the fold current doubled the fold devices' share of the EA offset, and samples reached
