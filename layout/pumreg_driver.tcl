@@ -18,10 +18,11 @@ set mdn_units 12
 set mup_units 12
 set mpd_units 6
 set mpu_units 6
-set shfeed_units 2
-set shift_units 2
+set shfeed_units 1
+set shift_units 1
 set shift_res_units 6
 set shift_res_length 184
+set shift_res_w 0.5
 set shift_res_folds 4
 
 # pass current sense
@@ -39,11 +40,12 @@ set mp_w 12
 set mb_w 64
 set mb_fingers 8
 set boost_cap_units 3
-set floor_wide_w 20
+set floor_wide_w 10
 
 # up-step boost and start-up pull
 set up_cap_units 3
 set uth_units 1
+set ucn_units 2
 set sspull_units 4
 
 # MIM groups: top bottom side units
@@ -96,10 +98,10 @@ proc mos_cell {type w l nf} {
 }
 
 proc res_cell {l} {
-    global generated
+    global generated shift_res_w
     if {![info exists generated(res$l)]} {
         set generated(res$l) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-            w 1.0 wmax 1.0 l $l guard 0]
+            w $shift_res_w wmax $shift_res_w l $l guard 0]
     }
     return $generated(res$l)
 }
@@ -355,12 +357,16 @@ set strips {}
 lappend strips [list cap [list [cap_item {*}$up_caps]]]
 set up_row [mos_row nfet 2 4 1 [centroid [list \
     [list {{upth vss} nb} $uth_units] \
-    {{{upb vss} nb} 1}]]]
+    {{{upb vss} nb} 1} \
+    [list {{n2 vss} nb} $ucn_units]]]]
 lappend strips [list nfet [concat [lrange [mos_misc nfet {
     {1.5 0.5 {out vss} upth}
     {0.42 0.5 {upth vss} busy}
     {1.5 4 {upth vss} nb}}] 0 end-1] $up_row]]
-lappend strips [list pfet [mos_row pfet 8 1 1 {{{upb vin} upb} {{upth vin} upb}}]]
+lappend strips [list pfet [mos_row pfet 8 1 1 [centroid [list \
+    [list {{n2 vin} upb} $ucn_units] \
+    {{{upb vin} upb} 1} \
+    {{{upth vin} upb} 1}]]]]
 
 # Mn and its floor follower, start-up pull, soft start, with the pair's nets nearest the trunks
 lappend strips [list nfet [mos_misc nfet [list \
@@ -369,7 +375,7 @@ lappend strips [list nfet [mos_misc nfet [list \
     {0.5 1 {n2 vss} n2} \
     {2 0.5 {n2 vss} busy} \
     {2 1 {vin n2} nfloor} \
-    {8 1 {nfloor nfloor_mid} nfloor} \
+    {4 1 {nfloor nfloor_mid} nfloor} \
     [list [expr {$floor_wide_w / 2.0}] 0.5 [finger_strips nfloor_mid vss 2] nfloor_mid] \
     {8 0.5 {psense cnv} vin} \
     {8 1 {sscmp sstail} fb} \
@@ -400,7 +406,8 @@ set nb_row [centroid [list \
     [list {{shift vss} nb} $shift_units] \
     [list {{sspull vss} nb} $sspull_units] \
     {{{sstail vss} nb} 1} \
-    {{{pceil vss} nb} 1}]]
+    {{{pceil ceil_feed} nb} 1} \
+    {{{ceil_feed vss} nb} 1}]]
 lappend strips [list nfet [mos_row nfet 2 4 1 $nb_row]]
 
 # Ma2 with its copies, then Ma1 with its copies
@@ -448,7 +455,7 @@ set sd3_row [centroid [list \
     [list {{n1 vin} sd3} $md4_units] \
     {{{sd3 vin} sd3} 1}]]
 set row [mos_row pfet 8 1 1 $psense_row]
-lappend row [mos_item pfet 8 1 1 {pceil pceil_mid} pceil] [tap_item pfet 8]
+lappend row [mos_item pfet 4 1 1 {pceil pceil_mid} pceil] [tap_item pfet 8]
 lappend strips [list pfet [concat $row [lrange [mos_row pfet 4 1 1 $sd3_row] 1 end]]]
 
 # pb sources
@@ -456,7 +463,8 @@ set pb_row [centroid [list \
     [list {{tail vin} pb} $tail_units] \
     [list {{out vin} pb} $shfeed_units] \
     {{{enable vin} pb} 1} \
-    {{{nfloor vin} pb} 1}]]
+    {{{nfloor floor_feed} pb} 1} \
+    {{{floor_feed vin} pb} 1}]]
 lappend strips [list pfet [mos_row pfet 4 4 1 $pb_row]]
 
 # Mp and its ceiling, boost rest, soft start
@@ -465,7 +473,7 @@ lappend strips [list pfet [mos_misc pfet [list \
     {1 1 {n1 vin} n1} \
     {2 1 {n1 vss} pceil} \
     {1.26 3 {boost vin} psense} \
-    [list 25 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
+    [list 12.5 0.5 [finger_strips pceil_mid vin 4] pceil_mid] \
     {2 1 {busy vin} enable} \
     {2 2 {ssref vin} ssref} \
     {2 2 {sscmp vin} ssref} \

@@ -85,22 +85,23 @@ xmpu4 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=1
 xmpu5 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpu6 out pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* down-shift, 6 x 60 kOhm at 1 uA, from the feedback pin
+* down-shift, 6 x 120 kOhm at 0.5 uA, from the feedback pin
 * At ss_2v2_70C and 5 mA the gate sits at 1.13 V, and with a 0.5 V shift ea_out had to reach
 * 0.63 V, at the floor of the EA's output, so the up step saturated there.
-xrs1 outsense rs1 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1 l=184
-xrs6 rs5 shift vss sky130_fd_pr__res_high_po w=1 l=184
+* Half the current of the first cut pays for the n2 copies of the up-step detector. The
+* segments are half as wide and not twice as long: at w = 1 um l = 368 um their capacitance to
+* the substrate cost 0.6 deg of main-loop margin at ss_2v2_70C and 5 mA.
+xrs1 outsense rs1 vss sky130_fd_pr__res_high_po w=0.5 l=184
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.5 l=184
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.5 l=184
+xrs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.5 l=184
+xrs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.5 l=184
+xrs6 rs5 shift vss sky130_fd_pr__res_high_po w=0.5 l=184
 xshift1 shift nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshift2 shift nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The shift current is fed back into out from two matched units. Without them the pull-up
-* carries 1 uA more than the pull-down at rest, which unbalances Ma1 and Ma2 and eats the SRE margin.
+* The shift current is fed back into out from a matched unit. Without it the pull-up
+* carries the shift current more than the pull-down at rest, which unbalances Ma1 and Ma2 and eats the SRE margin.
 xshfeed1 out pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshfeed2 out pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass, about 1.8 pF, several times the M2 gate so the shift is flat through the driver's crossover
 xcshift outsense shift sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -168,6 +169,7 @@ xbusyp busy enable vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 
 * Mn detector: M1b sources I3 = M1/4 into n2 and Md6 sinks I4 = 2 Ma2 units = M2/2, so
 * Mn stays off while M1 < 2 M2 (25 mV at the input in weak inversion). I3 comes off the
 * pair itself, so nothing sits between an input step and n2 but n2's own capacitance.
+* n2 also takes two copies of the up-step detector diode against two bias units (below).
 xm1b n2 in tail vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=16.25 pd=105 ps=117.5
 xmd6_1 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd6_2 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -210,24 +212,28 @@ xlim1_12 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 xmcp n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* n1 ceiling and n2 floor, each a follower off one bias unit
-* The wide diode has 200 times the W/L of Mcp (80 times Mcn's on the floor side), and the
-* narrow diode 4 times the follower's, so at rest n1 sits a little over 100 mV and n2 about
+* n1 ceiling and n2 floor, each a follower off two bias units in series (about half a unit)
+* The wide diode has 100 times the W/L of Mcp (40 times Mcn's on the floor side), and the
+* narrow diode 2 times the follower's, so at rest n1 sits a little over 100 mV and n2 about
 * 70 mV short of its drive diode's threshold and has little to swing when an imbalance comes.
-xceil_feed pceil nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xceil_top pceil pceil pceil_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xceil_wide pceil_mid pceil_mid vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* The feeds ran at a whole unit with diodes of twice the width until the n2 copies of the
+* up-step detector needed their 1 uA.
+xceil_feed1 pceil nb ceil_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xceil_feed2 ceil_feed nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xceil_top pceil pceil pceil_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xceil_wide pceil_mid pceil_mid vin vin sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xceil n1 pceil vss vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloor_feed nfloor pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfloor_top nfloor nfloor nfloor_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfloor_feed1 nfloor pb floor_feed vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfloor_feed2 floor_feed pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfloor_top nfloor nfloor nfloor_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads of the SRE nets, kept here so they go with it
 cw_n1 n1 vss 67f
-cw_n2 n2 vss 69f
-cw_upb upb vss 26f
-cw_upth upth vss 10f
+cw_n2 n2 vss 91f
+cw_upb upb vss 31f
+cw_upth upth vss 11f
 
 * up-step boost
 * A 5.4 pF MIM from vout pulls on the Mud diode (top plate on upb, so that the bottom plate's
@@ -252,6 +258,19 @@ xurest upb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xuth1 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Mn's share of the up step, two Mud copies into n2 against two units
+* In the class-AB loop the gate follows ea_out, and the pair only passes the 2:1 threshold
+* about 50 ns into the edge, when Mun is already pulling the gate down and turns the pair
+* over, so I3 alone never moved n2's 110 fF the 290 mV that Mn needs for 10 uA (ss_2v2_70C).
+* The copies charge n2 from the start of the fall. One copy fired Mn at 59 ns at ss_2v2_70C,
+* two at 53 ns. The two units take the copies' rest current, so n2 rests where it did without
+* them, and Md6's margin over M1b still holds Mn off. 1.75 units (w = 1.5 um for the second)
+* left Mn at 0.29 uA at rest at tt_2v8_27C and 0.56 uA at ff_3v3_0C.
+xucn1 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xucn2 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xucnth1 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xucnth2 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * soft start holds Mun off, since the bias and the threshold units are not up during the
 * supply ramp, and Mun would hold the gate low and let vout follow vin.
 xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -286,13 +305,13 @@ xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=
 * The sign-off runs the extracted cell; these stand in for its wiring where the schematic runs
 * (--schematic, and the copy without SRE). upb, boost and shift leave out the part across their
 * own MIM capacitors.
-cw_out out vss 95f
+cw_out out vss 91f
 cw_in in vss 69f
 cw_tail tail vss 121f
 cw_da1 da1 vss 104f
 cw_da2 da2 vss 133f
 cw_pmir pmir vss 87f
-cw_shift shift vss 104f
+cw_shift shift vss 97f
 cw_psense psense vss 97f
 cw_isense isense vss 26f
 cw_boost boost vss 72f
