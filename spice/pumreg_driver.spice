@@ -230,8 +230,8 @@ xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads of the SRE nets, kept here so they go with it
-cw_n1 n1 vss 67f
-cw_n2 n2 vss 91f
+cw_n1 n1 vss 64f
+cw_n2 n2 vss 90f
 cw_upb upb vss 31f
 cw_upth upth vss 11f
 
@@ -311,13 +311,13 @@ cw_tail tail vss 121f
 cw_da1 da1 vss 104f
 cw_da2 da2 vss 133f
 cw_pmir pmir vss 87f
-cw_shift shift vss 97f
-cw_psense psense vss 97f
+cw_shift shift vss 96f
+cw_psense psense vss 94f
 cw_isense isense vss 26f
 cw_boost boost vss 72f
 cw_bth bth vss 17f
-cw_sscmp sscmp vss 104f
+cw_sscmp sscmp vss 103f
 cw_busy busy vss 58f
-cw_enable enable vss 106f
+cw_enable enable vss 103f
 
 .ends pumreg_driver
