@@ -99,8 +99,9 @@ xrs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.5 l=184
 xrs6 rs5 shift vss sky130_fd_pr__res_high_po w=0.5 l=184
 xshift1 shift nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The shift current is fed back into out from a matched unit. Without it the pull-up
-* carries the shift current more than the pull-down at rest, which unbalances Ma1 and Ma2 and eats the SRE margin.
+* The shift current is fed back into out from a matched unit. Without it the pull-up carries
+* the shift current on top of the pull-down's at rest, which unbalances Ma1 and Ma2 and eats
+* the SRE margin.
 xshfeed1 out pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass, about 1.8 pF, several times the M2 gate so the shift is flat through the driver's crossover
@@ -259,22 +260,23 @@ xuc upth upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xuth1 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuth2 upth nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Mn's share of the up step, two Mud copies into n2 against two units
-* In the class-AB loop the gate follows ea_out, and the pair only passes the 2:1 threshold
-* about 50 ns into the edge, when Mun is already pulling the gate down and turns the pair
-* over, so I3 alone never moved n2's 110 fF the 290 mV that Mn needs for 10 uA (ss_2v2_70C).
-* The copies charge n2 from the start of the fall. One copy fired Mn at 59 ns at ss_2v2_70C,
-* two at 53 ns. The two units take the copies' rest current, so n2 rests where it did without
-* them, and Md6's margin over M1b still holds Mn off. 1.75 units (w = 1.5 um for the second)
-* left Mn at 0.29 uA at rest at tt_2v8_27C and 0.56 uA at ff_3v3_0C.
-xucn1 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xucn2 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xucnth1 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xucnth2 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * soft start holds Mun off, since the bias and the threshold units are not up during the
 * supply ramp, and Mun would hold the gate low and let vout follow vin.
 xunoff upth busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xun out upth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Mn's share of the up step, two Mud copies into n2 against two units
+* In the class-AB loop the gate follows ea_out, and the pair only passes the 2:1 threshold
+* about 50 ns into the edge, when Mun is already pulling the gate down and turns the pair
+* over. I3 alone never moved n2 (about 110 fF) the 290 mV that Mn needs for 10 uA at
+* ss_2v2_70C. The copies charge n2 from the start of the fall: one fired Mn at 59 ns there,
+* two at 53 ns (55 ns drawn). The two units take the copies' rest current, so n2 rests where
+* it did without them and Md6's margin over M1b still holds Mn off. With 1.75 units (w 1.5
+* for the second) Mn carried 0.29 uA at rest at tt_2v8_27C and 0.56 uA at ff_3v3_0C.
+xucn1 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xucn2 n2 upb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xucnth1 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xucnth2 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end of slew-rate enhancement
 
