@@ -39,7 +39,7 @@ set mn_w 6
 set mp_w 12
 set mb_w 64
 set mb_fingers 8
-set boost_cap_units 3
+set boost_cap_units 5
 set floor_wide_w 10
 
 # up-step boost and start-up pull

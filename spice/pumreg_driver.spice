@@ -281,7 +281,7 @@ xucnth2 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * end of slew-rate enhancement
 
 * release boost
-* A 5.4 pF MIM from vout charges the Mbd diode, which Mbr (xbrest) rests at isense/57. Its
+* A 9 pF MIM from vout charges the Mbd diode, which Mbr (xbrest) rests at isense/57. Its
 * copy Mbc is compared with Mbt (xbth, 1.11 times Mbr's W/L) plus one bias unit, and the excess
 * flows in Mbp and is copied 32 times by Mb into in, which lifts the gate at a release. Mbr and
 * Mbt are long and wide (w 1.26 and 1.4, l 3): at w 0.42 and 0.63, l 1, mismatch and Mbr's
@@ -290,9 +290,14 @@ xucnth2 n2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * a release starts, and a fast rise of vout at light load (the bounce after an up step) can't
 * pull in to vin.
 * At rest Mbp and Mb carry leakage only.
+* Mb's delay sets the release overshoot, and it moves with the threshold's mismatch: with
+* 5.4 pF, 2 of 20 samples went over 180 mV. 9 pF fires it sooner (at most 175 mV over 20). Mb
+* at 0.5, 0.75 and 1.5 times and a threshold pair at four times the area did worse.
 xcboost1 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcboost2 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcboost3 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost4 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcboost5 boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbrest boost psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbd boost boost bdlim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdlim bdlim isense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -316,10 +321,10 @@ cw_pmir pmir vss 87f
 cw_shift shift vss 96f
 cw_psense psense vss 94f
 cw_isense isense vss 26f
-cw_boost boost vss 72f
+cw_boost boost vss 82f
 cw_bth bth vss 17f
-cw_sscmp sscmp vss 103f
+cw_sscmp sscmp vss 111f
 cw_busy busy vss 58f
-cw_enable enable vss 103f
+cw_enable enable vss 111f
 
 .ends pumreg_driver

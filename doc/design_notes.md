@@ -134,9 +134,48 @@ Muth2 at w = 1.5 um can't sit in the centroid row of w = 2 um units, so in the d
 is a single device beside that row, and the threshold is no longer common-centroid with Murest.
 The schematic mismatch samples don't see gradients, so this is a loss the rows don't show.
 
-The row stays open at ss_2v2_70C. Sample 7 is the Mun relaxation above, and its figure moves
+The row stayed open at ss_2v2_70C. Sample 7 is the Mun relaxation above, and its figure moves
 by 10 mV with a femtofarad on upth, so the fix has to remove the re-triggering (a Mun that
 holds for a set time once fired, or an ea_out that moves with the gate), not a faster threshold.
+
+Later runs showed that the misses of the row were no longer on the up step. The row takes the
+larger of the up-step dip and the release overshoot over the 5 mA level, and in the whole
+sign-off at 17f8c62 both misses at ss_2v2_70C were release overshoots: sample 2 at 188.2 mV
+(1.981 V over 1.7928 V) and sample 9 at 182.5 mV, with up dips of at most 179.5 mV. The release
+is in the next section.
+
+### Release overshoot under mismatch
+
+With Mn firing (below), loadstep over 10 samples at ss_2v2_70C and tt_2v8_27C gave 142.4 to
+191.7 mV, 2 of 20 over 180 mV, both release overshoots in sample 9 (191.7 mV at ss_2v2_70C,
+182.0 mV at tt_2v8_27C). Scratch copies of the two run folders at ss_2v2_70C with every drive
+current saved show the same gate and ea_out in sample 9 as without mismatch up to 70 ns into
+the release edge. The release boost Mb then fires about 10 to 20 ns later in the sample (0.016
+against 0.53 uA at 70 ns), the gate is 62 mV lower at 100 ns, and the output rises 145 mV
+instead of 119 mV in the first 100 ns. The delay comes from the boost threshold, a 1.11 ratio
+of two small devices (w = 1.26 and 1.4 um, l = 3 um).
+
+Attempts, loadstep over 10 samples at ss_2v2_70C and tt_2v8_27C on the extracted driver (each
+change draws new mismatch samples, since the instance count moves):
+
+| Attempt | Release peak without mismatch, ss_2v2_70C / tt_2v8_27C | load_step_mismatch |
+|---|---|---|
+| none (Mb w = 64 um, 5.4 pF) | 1.963 / 1.953 V | 191.7 mV, 2 of 20 over |
+| Mb at w = 96 um | 1.966 / 1.958 V | 182.9 mV, 3 of 20 over |
+| Mb at w = 48 um | 1.953 / 1.943 V | 183.9 mV, 1 of 20 over |
+| Mb at w = 32 um | 1.955 / 1.944 V | 191.0 mV, 3 of 20 over |
+| threshold pair Mbr and Mbt at twice the width and length | 1.980 / 1.971 V | 207.9 mV, 11 of 20 over |
+| boost capacitor 9 pF (five units), Mb at w = 64 um, kept | 1.958 / 1.948 V | 174.9 mV, none over |
+
+The larger threshold devices put more capacitance on boost and bth and slow the boost, which is
+the opposite of what their matching was meant to buy. The 9 pF capacitor charges the detector
+faster for the same slope, so the threshold's spread costs fewer nanoseconds. With it, loadstep,
+stb, driver_stb and startup at the four sign-off corners meet what they met before (release
+peak at most 1.958 V, main-loop margin 46.3 degrees at worst), iq over 30 samples at the four
+corners gives at most 0.74 uA of SRE rest current (Mn at ff_3v3_0C) and 36.4 uA of ground
+current at tt_2v8_27C, and the crossings ff_2v2_70C and ss_3v3_0C read 156.4 and 138.7 mV. The
+drawn driver is 70 um wider (280.9 by 404.8 um), because the two new units sit in their own
+column.
 
 ## Design failures
 
@@ -460,12 +499,55 @@ Scratch runs show the non-dominant poles are the output mirrors:
 A faster driver fights Mun harder after the up step, so the margin needs an up-step boost that
 holds once fired, or an ea_out that moves with the gate, before the mirrors can be shortened.
 
-### Mn and Mp no longer fire
+With Mn firing from the up-step detector (next section) the row reads 40.7 degrees at
+tt_2v8_27C. The pmir mirror at l = 1 um then gives 53.2 to 55.1 degrees at 5 mA at every corner
+(main loop at ss_2v2_70C and 5 mA 59.7 degrees) and at l = 1.5 um 47.4 to 49.0 degrees, but the
+up dip at ss_2v2_70C rises to 185.2 and 181.7 mV (scratch, driver schematic), so neither is kept.
+
+### Mn did not fire in the class-AB loop
 
 In the class-AB loop the gate follows ea_out closely enough that the pair's imbalance never
 reaches the detectors' 2:1 and 4:3 thresholds: sre_n_on_ns and sre_p_on_ns print their sentinel
 at all four corners, and the SRE's effect on the excursion (330 mV without the SRE part, 157 mV
-with it, at typical) comes from the up-step boost. The Mn turn-on row stays open.
+with it, at typical) comes from the up-step boost.
+
+The pair alone can't fire Mn in this loop. It only passes 2:1 about 50 ns into the up edge,
+just as Mun turns the pair over, and n2 (about 110 fF) then needs about 290 mV for 10 uA at
+ss_2v2_70C. Attempts on scratch copies of the run folders with the driver schematic:
+
+1. An NMOS follower from upth into n2 (drain on vin, w = 0.42 um, l = 4 or 1 um) gave Mn only
+   7.3 uA, at 59 ns at tt_2v8_27C. It conducts only once upth is a threshold above n2, about
+   1.5 V, when Mun has already pulled the gate, and then the pair turns over, the M2 surge into
+   da2 lets Md6 pull n2 down to 0.2 V and Mn dies. The dips did not move.
+2. The up-step boost also steals da2 (an NMOS from da2 to vss with its gate on upth, W/L 3), so
+   that the driver stops fighting Mun. The dips rose to 403 mV at tt_2v8_27C and 274 mV at
+   ss_2v2_70C, because Mun unopposed rings at about 11 MHz, and Mn fired only after 1.1 to
+   2.9 us since M1b's current collapses when the pair turns over.
+3. Copies of the up-step detector diode Mud source into n2 against a sink of bias units, so that
+   n2 charges from the start of vout's fall (kept). One copy fired Mn at 49 to 51 ns at
+   tt_2v8_27C and 59 ns at ss_2v2_70C for about 0.5 uA more at 0.05 mA. Two copies against
+   1.75 units gave 45 and 53 ns but left Mn 0.29 uA at rest at tt_2v8_27C and 0.56 uA at
+   ff_3v3_0C. Two copies against two units (kept) give 47 and 55 ns for 1.06 uA more.
+
+The kept circuit pays for the copies by halving the shift current (one shift unit and one feed
+unit, the shift resistors at w = 0.5 um so that the shift stays near 0.36 to 0.42 V) and the n1
+ceiling and n2 floor feeds (two bias units in series, the ceiling and floor diodes at half
+width). Halving Mud's rest current and the threshold instead slowed Mun (169 and 197 mV dips
+against 152 and 171 mV), and dropping one fixed tail unit saved 1.2 uA but sent release peaks
+in mismatch to 2.004 V. Shift resistors at w = 1 um and twice the length cost 0.6 degrees of
+main-loop margin at ss_2v2_70C and 5 mA through their substrate capacitance; the narrow ones
+gained 0.8 degrees.
+
+On the extracted driver (loadstep at the four sign-off corners without mismatch) Mn now turns
+on 47, 51, 55 and 39 ns after the start of the up edge at tt_2v8_27C, ss_2v2_0C, ss_2v2_70C and
+ff_3v3_0C, peaks near 75 uA and stops 2 ns after the gate reaches 90 % of its swing. The up
+dips fell from 149.9 to 140.1 mV at typical and from 136.7 to 127.5 mV at ff_3v3_0C. The 1 MHz
+rejection at typical fell from 20.85 to 19.03 dB, almost all of it (about 1.15 dB in schematic
+runs) from the halved shift current. The driver's own margin at 5 mA fell by about 0.7 degrees
+at every corner (40.7 degrees at tt_2v8_27C). With the planted SRE fault, a scratch copy of the
+driver fires neither Mn nor Mp at any sign-off corner and the up dips are 345 to 438 mV. Mp
+still never fires on the release, which starts at 5 mA where the driver's class-A current is
+large.
 
 ### Error amplifier
 
