@@ -33,7 +33,7 @@ set psense_units 3
 # SRE and release boost
 set md4_units 4
 set md5_units 3
-set md6_units 2
+set md6_units 3
 set lim_units 12
 set mn_w 6
 set mp_w 12
@@ -416,13 +416,13 @@ set da2_row [centroid [list \
     [list {{da2 vss} da2} $ma2_units] \
     [list {{n2 vss} da2} $md6_units] \
     [list {{n1 lim1} da2} $md5_units]]]
-lappend strips [list nfet [mos_row nfet 4 2 1 $da2_row]]
+lappend strips [list nfet [mos_row nfet 2 1 1 $da2_row]]
 
 set da1_row [centroid [list \
     [list {{out vss} da1} $mdn_units] \
     [list {{da1 vss} da1} $ma1_units] \
     {{{sd3 vss} da1} 1}]]
-lappend strips [list nfet [mos_row nfet 4 2 1 $da1_row]]
+lappend strips [list nfet [mos_row nfet 2 1 1 $da1_row]]
 
 # input pair, M1 and M1b on in and M2 on shift, in units of two fingers around a shared source
 foreach {name fingers} [list m1 $m1_fingers m1b $m1b_fingers m2 $m2_fingers] {

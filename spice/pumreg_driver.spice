@@ -35,41 +35,44 @@ xm2 da2 shift tail vin sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=6
 
 * active loads, one unit per quarter of each input device
 * Ma1 and Ma2 then run at one current density, so every copy below is a unit ratio.
-xma1_1 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma1_2 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma1_3 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2_1 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2_2 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2_3 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2_4 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every unit on da1 and da2 is w=2 l=1: at w=4 l=2 their poles held the driver's own margin
+* at 5 mA to 40.7 deg. A shorter pmir mirror would do the same but costs the 10 kHz rejection,
+* because the pull-up's output resistance is what lets vin reach the gate.
+xma1_1 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma1_2 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma1_3 da1 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2_1 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2_2 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2_3 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2_4 da2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull-down, 4 x Ma1, so 3 x M1
-xmdn1 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn2 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn3 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn4 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn5 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn6 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn7 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn8 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn9 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn10 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn11 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn12 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn1 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn2 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn3 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn4 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn5 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn6 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn7 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn8 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn9 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn10 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn11 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn12 out da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 3 x Ma2 into the top mirror
-xmup1 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup2 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup3 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup4 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup5 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup6 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup7 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup8 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup9 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup10 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup11 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup12 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup1 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup2 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup3 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup4 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup5 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup6 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup7 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup8 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup9 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup10 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup11 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup12 pmir da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top mirror 1:1 to the pull-up
 xmpd1 pmir pmir vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -167,13 +170,15 @@ xbusyp busy enable vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 
 
 * slew-rate enhancement
 
-* Mn detector: M1b sources I3 = M1/4 into n2 and Md6 sinks I4 = 2 Ma2 units = M2/2, so
-* Mn stays off while M1 < 2 M2 (25 mV at the input in weak inversion). I3 comes off the
+* Mn detector: M1b sources I3 = M1/4 into n2 and Md6 sinks I4 = 3 Ma2 units = 3/4 M2, so
+* Mn stays off while M1 < 3 M2 (about 40 mV at the input in weak inversion). Two units left
+* Mn up to 0.94 uA at rest in 30 samples at ff_3v3_0C with the short mirror units. I3 comes off the
 * pair itself, so nothing sits between an input step and n2 but n2's own capacitance.
 * n2 also takes two copies of the up-step detector diode against two bias units (below).
 xm1b n2 in tail vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=16.25 pd=105 ps=117.5
-xmd6_1 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd6_2 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd6_1 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd6_2 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd6_3 n2 da2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Mn mirrors the excess of I3 over I4 from the Mcn diode, about 50 to 1 with Mn's short channel
 xmcn n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -185,15 +190,15 @@ xmnoff n2 busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * Mp detector: Md1 copies one Ma1 unit (M1/4) into the Md3 diode, Md4 sources I1 = 4 x that
 * = M1 into n1, and Md5 sinks I2 = 3 Ma2 units = 3/4 M2, so Mp fires once M2 > 4/3 M1. I1 comes
 * from vin and not from the pair, so n1 stays high when in is far below the tail (start-up).
-xmd1 sd3 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1 sd3 da1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd3 sd3 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4_1 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4_2 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4_3 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4_4 n1 sd3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd5_1 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd5_2 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd5_3 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5_1 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd5_2 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd5_3 n1 da2 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * I2 limit, 12 units (6 uA), keeps Mp near 150 uA at heavy load
 xlim1_1 lim1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -231,8 +236,8 @@ xfloor_wide nfloor_mid nfloor_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.
 xfloor vin nfloor n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads of the SRE nets, kept here so they go with it
-cw_n1 n1 vss 64f
-cw_n2 n2 vss 90f
+cw_n1 n1 vss 61f
+cw_n2 n2 vss 89f
 cw_upb upb vss 31f
 cw_upth upth vss 11f
 
@@ -312,18 +317,18 @@ xmb in bth vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=
 * The sign-off runs the extracted cell; these stand in for its wiring where the schematic runs
 * (--schematic, and the copy without SRE). upb, boost and shift leave out the part across their
 * own MIM capacitors.
-cw_out out vss 91f
+cw_out out vss 85f
 cw_in in vss 69f
 cw_tail tail vss 121f
-cw_da1 da1 vss 104f
-cw_da2 da2 vss 133f
-cw_pmir pmir vss 87f
+cw_da1 da1 vss 89f
+cw_da2 da2 vss 116f
+cw_pmir pmir vss 81f
 cw_shift shift vss 96f
-cw_psense psense vss 94f
+cw_psense psense vss 93f
 cw_isense isense vss 26f
-cw_boost boost vss 82f
+cw_boost boost vss 81f
 cw_bth bth vss 17f
-cw_sscmp sscmp vss 111f
+cw_sscmp sscmp vss 110f
 cw_busy busy vss 58f
 cw_enable enable vss 111f
 
