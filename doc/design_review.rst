@@ -126,18 +126,20 @@ its extracted wire loads.
        up-step boost and a release boost in the driver. The damping resistor is fixed at
        6.4 kOhm (see T2).
      - loadstep at four corners and the release peak row. Met in the whole sign-off at
-       17f8c62 (EA and driver extracted): 143.7 to 168.9 mV and 1.939 to 1.964 V. Over 10
-       mismatch samples at ss_2v2_70C the step reaches 188.2 mV (2 of 10 over 180 mV),
-       which is open.
+       e25b769 (EA and driver extracted): 131.5 to 163.4 mV and 1.930 to 1.954 V. Over 10
+       mismatch samples at tt_2v8_27C and ss_2v2_70C the step reaches 173.7 mV, met, with
+       the release boost on 9 pF.
    * - C2
      - The SRE changed nothing, and a dead SRE would go unseen.
      - bench passes a broken circuit
      - Mn's turn-on row (60 ns) and the fault sre_sense_cut, which cuts every sense path of
        the SRE part, including the up-step boost's capacitors.
-     - In the class-AB loop Mn and Mp do not fire at any corner, so the Mn row stays open;
-       the up-step boost carries the SRE's effect (352.6 mV without the SRE part, 160.0 mV
-       with it, typical). The fault, patched into the schematic and the drawing alike,
-       fails load_step_excursion (caught at 17f8c62).
+     - Mn fires 43 to 57 ns after the start of the up edge at e25b769, from copies of the
+       up-step detector into its detector node; the pair alone could not fire it in the
+       class-AB loop. Mp does not fire on the release. Without the SRE part the step is
+       324.5 mV at typical, 145.9 mV with it. The fault, patched into the schematic and the
+       drawing alike, fails load_step_excursion (caught at e25b769) and, in a scratch run at
+       four corners, Mn's turn-on row. Met.
    * - C3
      - DC benches accepted false operating points (accuracy, dropout, driver_stb).
      - bench passes or fails on a wrong state
@@ -151,7 +153,7 @@ its extracted wire loads.
        rest were single points that Newton did not solve. accuracy now solves a stray point
        again as a transient from its regulated neighbour (accuracy_false_point_mended.sp,
        accuracy_unregulated_point.sp, accuracy_resolved_unsettled.sp); in the whole sign-off
-       at 17f8c62 all 120 runs gave a figure. Met.
+       at e25b769 all 120 runs gave a figure. Met.
    * - C4
      - Start-up 57.4 us at ss_2v2_0C, the EA slewing 16 pF on 1 uA.
      - blocks start-up
@@ -159,28 +161,30 @@ its extracted wire loads.
        more than about 0.3 V below vref; Mn and Mun are held off meanwhile. The comparator is
        not latched, since with the drawn driver the supply ramp set the latch early.
      - startup and start-up peak at four corners, and the fault startup_open. Met in the
-       whole sign-off at 17f8c62 (15.5 to 31.1 us, peak 1.83 V); the fault is caught.
+       whole sign-off at e25b769 (15.3 to 30.5 us, peak 1.84 V); the fault is caught.
    * - C5
      - Ground current over mismatch can exceed 40 uA while the typical row passes.
      - bench passes a broken circuit
      - Project row ground_current_mismatch, 30 samples at typical.
-     - Missed in the whole sign-off at 17f8c62: 40.56 uA in the worst of 30 samples, 2 of
-       30 over 40 uA (the soft-start comparator now draws its bias unit at rest). Open.
+     - Missed at 17f8c62 (40.56 uA, 2 of 30 over). With the divider at nine units (3.3 uA)
+       the whole sign-off at e25b769 gives 32.6 to 37.9 uA over 30 samples. Met.
    * - C6
      - The driver's shift node follows the gate through its bypass, so the gate overshoots.
      - minor
      - Bypass kept at 1.8 pF; twice and half of it were run and both lowered the driver's
        margin at 5 mA (40.1 and 39.8 degrees).
-     - driver_stb. The driver's margin at 5 mA is open: 41.4 degrees at tt_2v8_27C with
-       the driver extracted (17f8c62).
+     - driver_stb. The driver's margin at 5 mA was 41.4 degrees at 17f8c62; with the da1
+       and da2 mirror units at w = 2 um, l = 1 um it is 48.2 degrees at worst at e25b769. Met.
    * - T1
      - The release from 5 mA starts with the damping capacitor on ea_out, so the fast charge
        gain is about 1.8.
      - blocks load step at ss_2v2_70C
-     - Release boost, off at rest, on a 5.4 pF MIM from vout.
+     - Release boost, off at rest, on a 9 pF MIM from vout.
      - loadstep at four corners with the release peak row; iq prints Mb's rest current under
        sre_rest_current, and Mun's beside it since 42736e9. With bth drawn local (17 fF) and
-       Mbr and Mbt long and wide the release peak is 1.939 to 1.964 V at 17f8c62; met.
+       Mbr and Mbt long and wide the release peak is 1.930 to 1.954 V at e25b769; met.
+       iq read Mb's rest current as zero until e25b769, since the probe subtracted Mb's
+       swapped finger; it now sums magnitudes and reads at most 1e-4 uA over 360 runs.
    * - T2
      - The minor loop is least damped just under a damping trip.
      - bench passes a broken circuit
@@ -188,7 +192,7 @@ its extracted wire loads.
        triode was tried and left 33 to 40 degrees at 5 mA, and the up-step boost removed the
        reason for a high resistance at light load.
      - stb at 0.05, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin and
-       phase_margin_mid_load). Met at 17f8c62: 45.2 degrees at worst (ss_2v2_70C, 5 mA),
+       phase_margin_mid_load). Met at e25b769: 48.5 degrees at worst (ss_2v2_70C, 5 mA),
        53.3 degrees at worst between 1 and 2 mA.
    * - T3
      - Fold current scaled from the sense copy turns fold mismatch into output error.
@@ -196,14 +200,13 @@ its extracted wire loads.
      - No fold current comes from the sense copy. The fixed fold current was doubled, which
        raised the EA offset to about 25 mV at fb in the worst of 30 samples.
      - accuracy over 30 samples at every corner, worst point confirmed by transient
-       (1.95 % worst in 120 runs at 17f8c62, none voided).
+       (1.92 % worst in 120 runs at e25b769, none voided).
    * - T4
      - A whole run holds hundreds of transients.
      - minor (CI time)
      - .ci/run prints the time of the whole run.
      - The rows of the whole sign-off took 2546 s on 8 cores at 17f8c62, most of it in
-       accuracy, whose every sweep point spent its 400 Newton iterations before gmin stepping
-       solved it; 50 iterations give the same figures in about a third of the time.
+       accuracy at 400 Newton iterations a point, and 1022 s at e25b769 with 50.
        .ci/run prints its own time.
    * - T5
      - Fold sinks copied from the sense current latch the loop at the supply.

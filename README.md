@@ -40,35 +40,32 @@ DRC, LVS, extraction and one row), and the whole sign-off simulates both extract
 ## Results
 
 The figures below come from one whole sign-off, `signoff run signoff/pumreg.toml` at commit
-17f8c62, on 8 cores (2546 s for the rows, most of it in accuracy at 400 Newton iterations a
-point). The next commit sets 50 iterations, which gave the same figures in a third of the
-time, and the accuracy row below comes from `signoff sim signoff/pumreg.toml accuracy --corner
-tt_2v8_27C,ss_2v2_0C,ss_2v2_70C,ff_3v3_0C -j 8` with it (779 s). The EA and the driver are simulated from
-their extracted layouts, with their wiring capacitance. Everything else is schematic.
-"Typical" is tt_2v8_27C; "worst" is over the four sign-off corners.
+e25b769, on 8 cores (1022 s for the rows). The EA and the driver are simulated from their
+extracted layouts, with their wiring capacitance. Everything else is schematic. "Typical" is
+tt_2v8_27C; "worst" is over the four sign-off corners.
 
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
-| Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.06 % | 0.24 % (ss_2v2_70C) | met |
-| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 156.0 mV | 168.9 mV (ss_2v2_70C) | met |
-| Same load step without the SRE part (datasheet) | none | 352.6 mV | 403.9 mV (ss_2v2_70C) | measured |
-| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 43.9 dB | 43.3 dB (ss_2v2_0C) | met |
-| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 20.8 dB | 20.1 dB (ff_3v3_0C) | met |
-| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 57.0 / 51.6 / 55.6 deg | 45.2 deg (ss_2v2_70C, 5 mA) | met |
-| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 62.7 / 53.8 / 41.4 deg | 41.4 deg (tt_2v8_27C, 5 mA) | missed |
-| Ground current at 0.05 mA | at most 40 uA | 36.2 uA | (typical only) | met |
-| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.95 % (ss_2v2_70C, sample 28), 120 of 120 runs | met |
-| Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.04 mV | 0.05 mV (ss_2v2_70C) | met |
-| Start-up settling from a 10 us ramp | at most 50 us | 19.1 us | 31.1 us (ss_2v2_0C) | met |
-| Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.83 V (ff_3v3_0C) | met |
-| Release peak after the load step (project row) | at most 1.98 V | 1.955 V | 1.964 V (ss_2v2_70C) | met |
-| Mn turn-on from the start of the up edge (project row) | at most 60 ns | never | never | missed |
-| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 188.2 mV (ss_2v2_70C, sample 2), 2 of 20 over | missed |
-| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 56.6 / 58.8 / 59.6 deg | 53.3 deg (ff_3v3_0C, 1 mA) | met |
-| Ground current over 30 samples (project row) | at most 40 uA | | 38.38 uA (sample 17), from `signoff sim ... iq --samples 30` at the divider change | met |
-| SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.29 uA (ff_3v3_0C, 0.05 mA, sample 28), 360 runs | met |
-| Recovery to 1 % after the step (stretch) | at most 2 us | 9.2 us | 11.6 us | missed |
-| Supply rejection at 1 MHz (stretch) | at least 22 dB | 20.8 dB | 20.1 dB | missed |
+| Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.06 % | 0.25 % (ss_2v2_70C) | met |
+| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 145.9 mV | 163.4 mV (ss_2v2_70C) | met |
+| Same load step without the SRE part (datasheet) | none | 324.5 mV | 373.5 mV (ss_2v2_70C) | measured |
+| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 44.4 dB | 43.6 dB (ss_2v2_0C) | met |
+| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 19.1 dB | 18.2 dB (ff_3v3_0C) | met |
+| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 55.3 / 50.1 / 56.3 deg | 48.5 deg (ss_2v2_70C, 5 mA) | met |
+| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 69.4 / 60.0 / 48.2 deg | 48.2 deg (tt_2v8_27C, 5 mA) | met |
+| Ground current at 0.05 mA | at most 40 uA | 35.1 uA | (typical only) | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.92 % (ss_2v2_70C, sample 28), 120 of 120 runs | met |
+| Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.04 mV | 0.06 mV (ss_2v2_70C) | met |
+| Start-up settling from a 10 us ramp | at most 50 us | 18.8 us | 30.5 us (ss_2v2_0C) | met |
+| Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.84 V (ff_3v3_0C) | met |
+| Release peak after the load step (project row) | at most 1.98 V | 1.944 V | 1.954 V (ss_2v2_70C) | met |
+| Mn turn-on from the start of the up edge (project row) | at most 60 ns | 49 ns | 57 ns (ss_2v2_70C) | met |
+| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 173.7 mV (ss_2v2_70C, sample 3), 20 runs | met |
+| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 56.4 / 59.0 / 60.1 deg | 53.3 deg (ff_3v3_0C, 1 mA) | met |
+| Ground current over 30 samples (project row) | at most 40 uA | | 37.9 uA (sample 24) | met |
+| SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.20 uA (ff_3v3_0C, 0.05 mA, sample 18), 360 runs | met |
+| Recovery to 1 % after the step (stretch) | at most 2 us | 9.3 us | 11.8 us | missed |
+| Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.1 dB | 18.2 dB | missed |
 | Model against transistors | at most 20 % | | | no model yet |
 
 The two planted faults of signoff/pumreg.toml are caught: an open start-up kick fails startup,
@@ -76,12 +73,12 @@ and the SRE with its sense paths cut (in the schematic and the drawing alike) fa
 step. Both drawn cells pass DRC, LVS and their own rows alone (`make cells`), and the fault of
 signoff/pumreg_ea.toml, one unit of the EA's input pair drawn on the wrong gate, fails LVS.
 
-In the load step the up-step boost switches the gate down within about 20 ns of the edge, and
-the class-AB EA follows. Mn and Mp of the current-detection SRE do not fire in any corner run,
-because the driver's input and output move together, so the SRE's effect on the excursion
-(352.6 mV without the SRE part, 156.0 mV with it, at typical) is the up-step boost's. The
-thinnest figures are the main loop's margin at ss_2v2_70C and 5 mA, the up-step dip's spread
-over mismatch at ss_2v2_70C, and the ground current's spread over mismatch.
+In the load step the up-step boost Mun switches the gate down within about 20 ns of the edge,
+and copies of its detector charge Mn's detector node, so Mn fires 43 to 57 ns after the start of
+the edge and adds its current while the gate slews. Mp does not fire on the release, which
+starts at 5 mA where the driver's class-A current is large; the release boost lifts ea_out
+instead. Without the SRE part the step is 324.5 mV at typical, against 145.9 mV with it. The
+thinnest figures are Mn's turn-on at ss_2v2_70C and the load step over mismatch there.
 
 ## Benches
 

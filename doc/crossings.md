@@ -29,47 +29,43 @@ The benches and the block that each one stands for:
 
 ## Results
 
-All figures come from the command of `make crossings`, run with -j 7 instead of -j 2 on the
-circuit, layout and benches of commit 17f8c62, with the EA and the driver extracted as in the
+All figures come from the command of `make crossings`, run with -j 8 instead of -j 2 on the
+circuit, layout and benches of commit e25b769, with the EA and the driver extracted as in the
 whole sign-off:
 
 ```
 signoff sim bench/crossings.toml function iq dropout startup stb driver_stb loadstep \
     --corner ss_3v3_0C,ff_2v2_70C,ff_3v3_0C_rc_high,ss_2v2_70C_rc_low,ss_2v2_0C_rc_low \
-    --samples 0 -j 7 --out build/crossings
+    --samples 0 -j 8 --out build/crossings
 ```
 
-It took 122 s. Every bench gave its figures. A figure in bold misses its row. The phase
+It took 84 s. Every bench gave its figures. A figure in bold misses its row. The phase
 margins are the lowest over the loads of each row (0.05, 0.5 and 5 mA, and 1 to 2 mA for the
 main loop).
 
-| Corner | function (%) | load step (mV) | release peak (V) | startup (us) | startup peak (V) | stb, min (deg) | driver_stb, min (deg) | dropout (mV) | ground (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| limit | 3 | 180 | 1.98 | 50 | 1.98 | 45 | 45 | 20 | 40 |
-| ss_3v3_0C | 0.162 | 144.6 | 1.941 | 22.3 | 1.83 | 54.8 | **39.0** | 0.040 | 31.5 |
-| ff_2v2_70C | 0.023 | 168.2 | 1.966 | 20.1 | 1.80 | **44.9** | 46.0 | 0.049 | 44.0 |
-| ff_3v3_0C_rc_high | 0.178 | 135.0 | 1.917 | 22.5 | 1.80 | 54.5 | **39.9** | 0.027 | 32.4 |
-| ss_2v2_70C_rc_low | 0.024 | **309.1** | 1.979 | 19.7 | 1.80 | **34.4** | **44.9** | 0.079 | 43.6 |
-| ss_2v2_0C_rc_low | 0.017 | 151.9 | 1.952 | 21.2 | 1.80 | 45.3 | **44.8** | 0.048 | 38.9 |
+| Corner | function (%) | load step (mV) | release peak (V) | Mn on (ns) | startup (us) | startup peak (V) | stb, min (deg) | driver_stb, min (deg) | dropout (mV) | ground (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | 3 | 180 | 1.98 | 60 | 50 | 1.98 | 45 | 45 | 20 | 40 |
+| ss_3v3_0C | 0.168 | 135.7 | 1.932 | 51 | 21.5 | 1.83 | 53.6 | 45.8 | 0.040 | 30.7 |
+| ff_2v2_70C | 0.025 | 155.2 | 1.955 | 49 | 20.0 | 1.80 | 46.2 | 52.6 | 0.054 | 42.6 |
+| ff_3v3_0C_rc_high | 0.185 | 129.1 | 1.911 | 49 | 21.9 | 1.80 | 53.1 | 46.6 | 0.028 | 31.9 |
+| ss_2v2_70C_rc_low | 0.025 | 172.4 | 1.972 | 49 | 19.5 | 1.80 | **39.5** | 51.6 | 0.082 | 42.0 |
+| ss_2v2_0C_rc_low | 0.018 | 145.1 | 1.945 | 47 | 21.0 | 1.80 | 46.7 | 52.6 | 0.050 | 37.2 |
 
 The ground-current row is specified at typical only; the figure is printed here to show the
 spread, and at 2.2 V and 70 C it is over 40 uA.
 
-The circuit of the earlier record (driver as its schematic with its wire loads, a latched soft
-start and Mun at W/L 4) gave 185.1 mV at ff_2v2_70C, 397.8 mV and a 1.984 V release peak at
-ss_2v2_70C_rc_low, and a 2.04 V start-up peak at ss_2v2_0C_rc_low.
+At commit 17f8c62, before the shorter da1 and da2 mirror units, the 9 pF release boost and Mn's
+firing from the up-step detector, the same command gave 309.1 mV and 34.4 degrees at
+ss_2v2_70C_rc_low, 44.9 degrees of main-loop margin at ff_2v2_70C, and driver margins of 39.0 to
+44.9 degrees at four of the five crossings.
 
 ## What the crossings show
 
 - With low MIM the minor loop's crossover moves up by about a third, and at 2.2 V, slow and
-  hot, the main loop's margin at 5 mA is 34.4 degrees and the load step rings (309.1 mV).
-  Three EA attempts are in the design notes ("Main-loop margin and ringing at
+  hot, the main loop's margin at 5 mA is 39.5 degrees. The load step there no longer rings
+  (172.4 mV). Three EA attempts are in the design notes ("Main-loop margin and ringing at
   ss_2v2_70C_rc_low"); none met the crossing without losing a sign-off row.
-- The driver's own margin at 5 mA is under 45 degrees at four of the five crossings (39.0
-  degrees worst, slow and cold at 3.3 V); it is 41.4 degrees at typical too, and the attempts
-  are in the design notes ("The driver's own margin at 5 mA").
-- At fast and hot 2.2 V the main loop's margin at 5 mA is 44.9 degrees.
-- The up step at ff_2v2_70C (Mun at W/L 3) and the start-up peak at ss_2v2_0C_rc_low (the
-  plain soft-start comparator) are mended.
+- Every other figure meets its row at the five crossings, Mn's turn-on included.
 
-The misses above stay in signoff/pending under crossings.
+The miss above stays in signoff/pending under crossings.

@@ -386,6 +386,10 @@ Three attempts in the EA (scratch copies of the run folders with the EA schemati
 Mun at W/L 3 instead of 4 (next section) took the rc_low load step to 190.8 mV with the EA
 unchanged, so the rest of that miss is the boost and not the loop.
 
+With Mn firing, the 9 pF release boost and the short da1 and da2 units in the driver, the
+crossing reads 39.5 degrees at 5 mA and a 172.4 mV load step without ringing (make crossings at
+e25b769). The margin stays open under crossings in signoff/pending.
+
 ### The up-step boost rang at ff_2v2_70C
 
 At ff_2v2_70C the up step read 185.1 mV. It was no slow sag: Mun and the driver's pull-up took
@@ -503,6 +507,35 @@ With Mn firing from the up-step detector (next section) the row reads 40.7 degre
 tt_2v8_27C. The pmir mirror at l = 1 um then gives 53.2 to 55.1 degrees at 5 mA at every corner
 (main loop at ss_2v2_70C and 5 mA 59.7 degrees) and at l = 1.5 um 47.4 to 49.0 degrees, but the
 up dip at ss_2v2_70C rises to 185.2 and 181.7 mV (scratch, driver schematic), so neither is kept.
+
+Once Mn fired and the release boost had 9 pF, we tried the mirrors again on the extracted
+driver (`signoff sim` at the four sign-off corners, load step over 10 samples at ss_2v2_70C and
+tt_2v8_27C, each change on a scratch copy of the drawing):
+
+| Change | Driver margin, worst at 5 mA | Main-loop margin, worst | Load step, ss_2v2_70C | load_step_mismatch | 10 kHz rejection, worst |
+|---|---|---|---|---|---|
+| none | 40.7 deg | 46.3 deg | 169.7 mV | 174.9 mV | not run |
+| pmir mirror at l = 1.5 um | 46.3 deg | 47.3 deg | 178.5 mV | not run | not run |
+| as above, Mun at W/L 4 | 46.3 deg | 47.3 deg | 163.0 mV | 180.6 mV | not run |
+| as above, Mb at w = 48 um | not run | not run | 159.5 mV | 180.5 mV | not run |
+| as above, Mun at W/L 5 | 46.3 deg | 47.4 deg | 160.4 mV | 173.2 mV | 39.9 dB (ss_2v2_70C) |
+| as above, pmir at l = 1.75 um | 43.9 deg | not run | not run | not run | 41.6 dB |
+| da1 and da2 units at w = 2 um, l = 1 um (same W/L) | 48.5 deg | 47.7 deg | 163.2 mV | 168.0 mV | 43.7 dB |
+| as above, a third Md6 unit, kept | 48.2 deg | 48.5 deg | 163.4 mV | 173.7 mV | 43.6 dB |
+
+The pmir mirror's output device sets how much of vin reaches the gate at 10 kHz, so shortening
+it costs rejection at ss_2v2_70C. The da1 and da2 units sit on the pull-down side, whose output
+resistance does not couple vin in, and a quarter of the gate area moves their poles up about
+four times. With the short units Mn rested at up to 0.94 uA over 30 samples at ff_3v3_0C,
+against the 1 uA of sre_rest_current, because Md6's ratio against M1b spreads more. A third
+Md6 unit (threshold M1 > 3 M2 instead of 2 M2) brings that to 0.20 uA at ff_3v3_0C and
+0.07 uA at ss_2v2_70C, and Mn then turns on at 57 ns at ss_2v2_70C (60 ns row). The rest of the
+kept change: startup 30.5 us at worst, 1 MHz rejection 18.2 dB at worst (ff_3v3_0C, 20.1 dB
+before), ground current 37.9 uA at worst over 30 samples at tt_2v8_27C. The planted SRE fault
+still fails the load step (322 to 418 mV) and Mn's turn-on at all four corners. At the crossings
+every load step is 172.4 mV or less (309.1 mV at ss_2v2_70C_rc_low before), the driver margin
+is 45.8 degrees or more, and only ss_2v2_70C_rc_low stays under 45 degrees of main-loop margin
+at 5 mA (39.5 degrees, 34.4 before).
 
 ### Mn did not fire in the class-AB loop
 
