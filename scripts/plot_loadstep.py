@@ -38,7 +38,7 @@ def main(corner="tt_2v8_27C", target=Path("doc/loadstep.png")):
     axes[0, 0].set_ylabel("vout (V)")
     axes[1, 0].set_ylabel("gate (V)")
     axes[0, 0].legend(fontsize=8)
-    figure.suptitle(f"pumreg load step, EA extracted, {corner}; signoff sim loadstep loadstep_nosre at {commit}", fontsize=9)
+    figure.suptitle(f"pumreg load step, EA and driver extracted, {corner}; signoff sim loadstep loadstep_nosre at {commit}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -102,16 +102,18 @@ carry no DC current.
 The extracted driver has its devices renumbered and split into fingers, some with drain and
 source swapped, so iq and loadstep do not name Mp, Mn, Mb and Mun. bench/drive_probes.inc writes
 ngspice's listing of the circuit, and scripts/probes.py finds each device in the driver instance
-by its type, gate net and channel nets and sums its fingers with the sign of their orientation.
+by its type, gate net and channel nets and sums the magnitudes of its fingers.
 A device that is not found stops the run.
 
 ![Load step with and without the SRE](doc/loadstep.png)
 
 doc/loadstep.png comes from `signoff sim signoff/pumreg.toml loadstep loadstep_nosre --corner
-tt_2v8_27C` at commit 138f0b1 (an earlier circuit, before the boost changes of 42736e9; not redrawn since) and scripts/plot_loadstep.py. On the up
-step the boost pulls the gate about 140 mV below its 5 mA value within 30 ns and the output
-stops at 1.67 V; the deepest point, 159 mV down, comes about 1.1 us later in a slow sag with the
-gate already flat at its 5 mA value. Without the SRE part the output falls to 1.45 V first.
+tt_2v8_27C` at commit e5cff83 and scripts/plot_loadstep.py. On the up step Mun and Mn pull the
+gate below its 5 mA value within about 50 ns of the edge, the gate rings for a few tens of
+nanoseconds and settles, and the output stops near 1.67 V. The deepest point (145.9 mV down)
+comes later, in the slow sag while the EA's output settles. Without the SRE part the output
+falls to 1.48 V first. The release is almost the same with and without the SRE part, since Mp
+does not fire and the release boost is kept in both.
 
 ## Ports
 
