@@ -104,16 +104,9 @@ def transistors(body, subcircuits, path):
 
 
 def find_role(devices, kind, gate, first, second):
-    """Terms (orientation, vector) of the devices of a type between two nets under one gate."""
-    terms = []
-    for vector, model, drain, device_gate, source in devices:
-        if kind not in model or device_gate != gate:
-            continue
-        if (drain, source) == (first, second):
-            terms.append(("+", vector))
-        elif (drain, source) == (second, first):
-            terms.append(("-", vector))
-    return terms
+    """Current vectors of the devices of a type between two nets, either way round, under one gate."""
+    return [vector for vector, model, drain, device_gate, source in devices
+            if kind in model and device_gate == gate and {drain, source} == {first, second}]
 
 
 def parse_role(text):
@@ -130,11 +123,11 @@ def probes(listing, path, roles):
     out = ["* current probes written by scripts/probes.py", ".control"]
     for role in roles:
         name, kind, gate, first, second = parse_role(role)
-        terms = find_role(devices, kind, gate, first, second)
-        if not terms:
+        vectors = find_role(devices, kind, gate, first, second)
+        if not vectors:
             raise ProbeError(f"no {kind} with gate {gate} between {first} and {second} in {path}")
-        saves = " ".join(vector for _, vector in terms)
-        total = " + ".join(f"abs({vector})" for _, vector in terms)
+        saves = " ".join(vectors)
+        total = " + ".join(f"abs({vector})" for vector in vectors)
         out.append(f"set {name}_saves = ( {saves} )")
         out.append(f'set {name}_sum = "( {total} )"')
     out.append(".endc")
