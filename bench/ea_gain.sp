@@ -15,6 +15,10 @@ ibias_pcas pcas 0 0.5u
 xpcas pcas pcas pcas_source vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rpcas vin pcas_source 600k
 
+* the driver's sense diode at 0.05 mA load, which leaves the damping triode nearly off
+ibias_psense psense 0 0.5u
+xpsense psense psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 * vout stiff at 1.8 V, so Cc_n and Cc_p load comp and fold_out to ground
 voutput vout 0 1.8
 
@@ -28,7 +32,7 @@ chold vref 0 1
 * driver input and wiring on ea_out
 cload out 0 1.5p
 
-xdut vin 0 vref fb vout out nb pb ncas pcas pumreg_ea
+xdut vin 0 vref fb vout out psense nb pb ncas pcas pumreg_ea
 
 .control
 set noaskquit

@@ -38,12 +38,17 @@ set top_units {
     {{fold_ref vin} mirror}
 }
 
+# damping triode, the load-tracking part of the damping resistance
+set triode_units {
+    {{damp vin} psense}
+}
+
 # res_high_po, w = 1: end_a end_b length segments
 set resistors {
     {comp comp_damp 34 2}
     {fold_out fold_damp 34 2}
     {fold_ref fold_ref_damp 34 2}
-    {damp vin 20 2}
+    {damp vin 62 4}
 }
 
 # MIM units of 30 um, one column each, listed bottom to top as {top bottom}
@@ -56,7 +61,7 @@ set cap_columns {
     {{fold_ref vss} {fold_ref vss} {fold_ref_damp vss}}
 }
 
-set ports {vin vss vref fb vout out nb pb ncas pcas}
+set ports {vin vss vref fb vout out psense nb pb ncas pcas}
 
 # layout pitches (um)
 set device_gap 1.5
@@ -275,6 +280,7 @@ lappend strips [list nfet [mos_row nfet 20 1 1 $ncas_units]]
 lappend strips [list nfet [mos_row nfet 10 2 1 $pair_units]]
 lappend strips [list pfet [mos_row pfet 4 1 1 $pcas_units]]
 lappend strips [list pfet [mos_row pfet 8 8 1 $top_units]]
+lappend strips [list pfet [mos_row pfet 10 1 1 $triode_units]]
 
 set row {}
 foreach resistor $resistors {

@@ -15,7 +15,7 @@ xloop vin vss vref vout ea_out ea_out gate gate pumreg_loop
 * the main loop at the driver input and the driver's loop at its feedback pin.
 .subckt pumreg_loop vin vss vref vout ea_out driver_in gate gate_sense
 xbias vin vss nb pb ncas pcas pumreg_bias
-xea vin vss vref fb vout ea_out nb pb ncas pcas pumreg_ea
+xea vin vss vref fb vout ea_out psense nb pb ncas pcas pumreg_ea
 xdriver vin vss vout driver_in gate gate_sense isense psense fb vref nb pb pumreg_driver
 xpass vin gate vout isense pumreg_pass
 xdivider vout fb vss pumreg_divider

@@ -6,7 +6,7 @@
 * pulls out down through one cascode and a rise pushes it up through the other. pb is
 * not used, because the mirror sets the top currents.
 
-.subckt pumreg_ea vin vss vref fb vout out nb pb ncas pcas
+.subckt pumreg_ea vin vss vref fb vout out psense nb pb ncas pcas
 
 * tail, one unit (0.5 uA)
 xtail1 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,14 +84,19 @@ xcfd fold_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrfr fold_ref fold_ref_damp vss sky130_fd_pr__res_high_po w=1 l=34
 xcfrd fold_ref_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* out damping, 7.2 pF to vin behind 6.4 kOhm
-* It damps the minor loop through Cc_n, the driver and the pass device. 6.4 kOhm gave the
-* best margin at 5 mA (58 degrees at tt, 51 at ss_2v2_70C); 28 kOhm left 21 degrees.
+* out damping, 7.2 pF to vin behind a resistance that falls with the load
+* It damps the minor loop through Cc_n, the driver and the pass device, whose crossover
+* follows gm_pass. A fixed 6.9 kOhm held 5 mA but left 41 degrees near 0.2 mA, and 20 kOhm
+* held the light loads but left 23 degrees at 5 mA. Rd keeps about 20 kOhm at light load,
+* and the triode, gated from the driver's sense diode, adds conductance with the load: about
+* 17 kOhm in all at 0.05 mA, 14 kOhm at 0.2 mA and 5.3 kOhm at 5 mA (tt). damp carries no DC
+* current, so the triode sits at zero drain voltage.
 xcd1 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd3 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd4 out damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrd damp vin vss sky130_fd_pr__res_high_po w=1 l=20
+xrd damp vin vss sky130_fd_pr__res_high_po w=1 l=62
+xrdt damp psense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * estimated wire loads
 cw_tail tail vss 5f
