@@ -12,7 +12,11 @@ xdut vin ground vref vout pumreg
 vground ground 0 0
 
 .param iload=50u
-iload vout 0 {iload}
+* Each run starts from the 0.05 mA operating point and ramps to its load in 1 us. Started at
+* 5 mA, the operating point at ss_2v2_0C failed gmin and source stepping in up to 14 of 30
+* mismatch samples, and ngspice's transient fallback left two of them short of regulation
+* after the 20 us settle.
+iload vout 0 pwl(0 50u 1u {iload})
 
 .include nodeset.inc
 .include drive_probes.inc
