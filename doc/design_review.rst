@@ -4,10 +4,10 @@ pumreg design review
 The first plan was checked against the specification case by case, by hand calculation, and
 its findings R1 to R12 were fixed in the plan before the first circuit. A second check of the
 plan gave S1 to S3, which we simulated once the blocks existed. The review of the first circuit
-gave C1 to C6, and the review of the revised plan (class-AB loop) T1 to T6. The status column
-says what has been run so far; "typical" means the tt_2v8_27C corner, and "the whole sign-off"
-is `signoff run signoff/pumreg.toml` with the EA extracted and the driver as its schematic with
-its extracted wire loads.
+gave C1 to C6, the review of the revised plan (class-AB loop) T1 to T6, and a later stb sweep
+of the drawn core L1. The status column says what has been run so far; "typical" means the
+tt_2v8_27C corner, and "the whole sign-off" is `signoff run signoff/pumreg.toml` with the EA and
+the driver extracted.
 
 .. list-table::
    :header-rows: 1
@@ -123,22 +123,22 @@ its extracted wire loads.
        charge gain of 0.34, and on the release the rising output cuts the cascode off.
      - blocks load step
      - Class-AB current buffer (Cc_n into comp, Cc_p into fold_out, 3.6 pF on fold_ref), an
-       up-step boost and a release boost in the driver. The damping resistor is fixed at
-       6.4 kOhm (see T2).
+       up-step boost and a release boost in the driver. The damping resistance falls with the
+       load (see T2).
      - loadstep at four corners and the release peak row. Met in the whole sign-off at
-       e25b769 (EA and driver extracted): 131.5 to 163.4 mV and 1.930 to 1.954 V. Over 10
-       mismatch samples at tt_2v8_27C and ss_2v2_70C the step reaches 173.7 mV, met, with
-       the release boost on 9 pF.
+       0d14200: 128.3 to 167.4 mV and 1.922 to 1.950 V. Over 10 mismatch samples at
+       tt_2v8_27C and ss_2v2_70C the step reaches 173.1 mV, met, with the release boost on
+       9 pF.
    * - C2
      - The SRE changed nothing, and a dead SRE would go unseen.
      - bench passes a broken circuit
      - Mn's turn-on row (60 ns) and the fault sre_sense_cut, which cuts every sense path of
        the SRE part, including the up-step boost's capacitors.
-     - Mn fires 43 to 57 ns after the start of the up edge at e25b769, from copies of the
+     - Mn fires 41 to 57 ns after the start of the up edge at 0d14200, from copies of the
        up-step detector into its detector node; the pair alone could not fire it in the
        class-AB loop. Mp does not fire on the release. Without the SRE part the step is
-       324.5 mV at typical, 145.9 mV with it. The fault, patched into the schematic and the
-       drawing alike, fails load_step_excursion (caught at e25b769) and, in a scratch run at
+       270.5 mV at typical, 141.0 mV with it. The fault, patched into the schematic and the
+       drawing alike, fails load_step_excursion (caught at 0d14200) and, in a scratch run at
        four corners, Mn's turn-on row. Met.
    * - C3
      - DC benches accepted false operating points (accuracy, dropout, driver_stb).
@@ -153,7 +153,7 @@ its extracted wire loads.
        rest were single points that Newton did not solve. accuracy now solves a stray point
        again as a transient from its regulated neighbour (accuracy_false_point_mended.sp,
        accuracy_unregulated_point.sp, accuracy_resolved_unsettled.sp); in the whole sign-off
-       at e25b769 all 120 runs gave a figure. Met.
+       at 0d14200 all 120 runs gave a figure. Met.
    * - C4
      - Start-up 57.4 us at ss_2v2_0C, the EA slewing 16 pF on 1 uA.
      - blocks start-up
@@ -161,20 +161,20 @@ its extracted wire loads.
        more than about 0.3 V below vref; Mn and Mun are held off meanwhile. The comparator is
        not latched, since with the drawn driver the supply ramp set the latch early.
      - startup and start-up peak at four corners, and the fault startup_open. Met in the
-       whole sign-off at e25b769 (15.3 to 30.5 us, peak 1.84 V); the fault is caught.
+       whole sign-off at 0d14200 (15.3 to 30.4 us, peak 1.84 V); the fault is caught.
    * - C5
      - Ground current over mismatch can exceed 40 uA while the typical row passes.
      - bench passes a broken circuit
      - Project row ground_current_mismatch, 30 samples at typical.
      - Missed at 17f8c62 (40.56 uA, 2 of 30 over). With the divider at nine units (3.3 uA)
-       the whole sign-off at e25b769 gives 32.6 to 37.9 uA over 30 samples. Met.
+       the whole sign-off at 0d14200 gives 30.4 to 38.0 uA over 30 samples. Met.
    * - C6
      - The driver's shift node follows the gate through its bypass, so the gate overshoots.
      - minor
      - Bypass kept at 1.8 pF; twice and half of it were run and both lowered the driver's
        margin at 5 mA (40.1 and 39.8 degrees).
      - driver_stb. The driver's margin at 5 mA was 41.4 degrees at 17f8c62; with the da1
-       and da2 mirror units at w = 2 um, l = 1 um it is 48.2 degrees at worst at e25b769. Met.
+       and da2 mirror units at w = 2 um, l = 1 um it is 48.7 degrees at worst at 0d14200. Met.
    * - T1
      - The release from 5 mA starts with the damping capacitor on ea_out, so the fast charge
        gain is about 1.8.
@@ -182,31 +182,31 @@ its extracted wire loads.
      - Release boost, off at rest, on a 9 pF MIM from vout.
      - loadstep at four corners with the release peak row; iq prints Mb's rest current under
        sre_rest_current, and Mun's beside it since 42736e9. With bth drawn local (17 fF) and
-       Mbr and Mbt long and wide the release peak is 1.930 to 1.954 V at e25b769; met.
+       Mbr and Mbt long and wide the release peak is 1.922 to 1.950 V at 0d14200; met.
        iq read Mb's rest current as zero until e25b769, since the probe subtracted Mb's
        swapped finger; it now sums magnitudes and reads at most 1e-4 uA over 360 runs.
    * - T2
      - The minor loop is least damped just under a damping trip.
      - bench passes a broken circuit
-     - No trip and no triode: a fixed 6.4 kOhm behind the ea_out capacitor. A load-tracking
-       triode was tried and left 33 to 40 degrees at 5 mA, and the up-step boost removed the
-       reason for a high resistance at light load.
-     - stb at 0.05, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin and
-       phase_margin_mid_load). Met at e25b769: 48.5 degrees at worst (ss_2v2_70C, 5 mA),
-       53.3 degrees at worst between 1 and 2 mA.
+     - No trip: 20.5 kOhm behind the ea_out capacitor, in parallel with a PMOS triode whose
+       gate is the driver's sense diode, so the resistance falls smoothly from about 17.5 kOhm
+       at 0.05 mA to 5.3 kOhm at 5 mA (typical).
+     - stb at 0.05, 0.1, 0.2, 0.3, 0.5, 1, 1.5, 2 and 5 mA at four corners (phase_margin,
+       phase_margin_light_load and phase_margin_mid_load). Met at 0d14200: 52.8 degrees at
+       worst (ss_2v2_70C, 5 mA).
    * - T3
      - Fold current scaled from the sense copy turns fold mismatch into output error.
      - blocks vout_accuracy if the lever is used
      - No fold current comes from the sense copy. The fixed fold current was doubled, which
        raised the EA offset to about 25 mV at fb in the worst of 30 samples.
      - accuracy over 30 samples at every corner, worst point confirmed by transient
-       (1.92 % worst in 120 runs at e25b769, none voided).
+       (1.79 % worst in 120 runs at 0d14200, none voided).
    * - T4
      - A whole run holds hundreds of transients.
      - minor (CI time)
      - .ci/run prints the time of the whole run.
      - The rows of the whole sign-off took 2546 s on 8 cores at 17f8c62, most of it in
-       accuracy at 400 Newton iterations a point, and 1022 s at e25b769 with 50.
+       accuracy at 400 Newton iterations a point, and 1048 s at 0d14200 with 50.
        .ci/run prints its own time.
    * - T5
      - Fold sinks copied from the sense current latch the loop at the supply.
@@ -216,5 +216,10 @@ its extracted wire loads.
    * - T6
      - At ff_3v3_0C and 1 mA an NMOS damping switch is nearly off.
      - blocks phase_margin
-     - No switch: the damping element is a resistor to vin.
+     - No switch: the damping resistor and the triode beside it both return to vin.
      - stb at 1, 1.5, 2 and 5 mA at ff_3v3_0C. Met at ae09b45 (52.2 degrees at worst, 5 mA).
+   * - L1
+     - Main-loop margin 41.0 degrees at ff_3v3_0C and 0.2 mA, between the rows' loads.
+     - blocks phase_margin
+     - Damping resistance that falls with the load (T2).
+     - phase_margin_light_load at 0.1, 0.2 and 0.3 mA. Met at 0d14200: 54.3 degrees at worst.

@@ -18,8 +18,8 @@ microamperes while the driver's input pair is out of balance.
  | class-AB Cc   |    |     | ea_out + 0.36 V, SRE, |          +-------------+  |
  +--^--^-----^---+    |     | up-step and release   |<------------ vout -------+
     |  |     |      7.2 pF  | boosts                |                          |
-    |  |     |    + 6.4 k   +-----------------------+                          |
-    |  |     |     to vin                                                      |
+    |  |     |  + 20 k and  +-----------------------+                          |
+    |  |     |  psense triode to vin                                           |
     |  |     +-- fold_out (PMOS cascode source) <-- Cc_p 3.6 pF -----------------+
     |  +-------- comp (NMOS cascode source) <------ Cc_n 7.2 pF -----------------+
     | fb = vout / 1.5                                                          |
@@ -37,35 +37,39 @@ DRC, LVS, extraction and one row), and the whole sign-off simulates both extract
 |---|---|
 | ![pumreg_ea layout](doc/pumreg_ea.png) | ![pumreg_driver layout](doc/pumreg_driver.png) |
 
+Both pictures come from `make doc/pumreg_ea.png doc/pumreg_driver.png` (scripts/plot_layout.py
+on the GDS that make layout writes) at commit b5dfd58.
+
 ## Results
 
 The figures below come from one whole sign-off, `signoff run signoff/pumreg.toml` at commit
-e25b769, on 8 cores (1022 s for the rows). The EA and the driver are simulated from their
+0d14200, on 8 cores (1048 s for the rows). The EA and the driver are simulated from their
 extracted layouts, with their wiring capacitance. Everything else is schematic. "Typical" is
 tt_2v8_27C; "worst" is over the four sign-off corners.
 
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
 | Regulates after start-up, 0.05 and 5 mA | at most 3 % | 0.06 % | 0.25 % (ss_2v2_70C) | met |
-| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 145.9 mV | 163.4 mV (ss_2v2_70C) | met |
-| Same load step without the SRE part (datasheet) | none | 324.5 mV | 373.5 mV (ss_2v2_70C) | measured |
-| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 44.4 dB | 43.6 dB (ss_2v2_0C) | met |
-| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 19.1 dB | 18.2 dB (ff_3v3_0C) | met |
-| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 55.3 / 50.1 / 56.3 deg | 48.5 deg (ss_2v2_70C, 5 mA) | met |
-| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 69.4 / 60.0 / 48.2 deg | 48.2 deg (tt_2v8_27C, 5 mA) | met |
+| Load step 0.05 to 5 mA and back, 100 ns edges | at most 180 mV | 141.0 mV | 167.4 mV (ss_2v2_70C) | met |
+| Same load step without the SRE part (datasheet) | none | 270.5 mV | 312.0 mV (ss_2v2_70C) | measured |
+| Supply rejection at 5 mA, 10 kHz | at least 40 dB | 44.7 dB | 43.9 dB (ss_2v2_0C) | met |
+| Supply rejection at 5 mA, 1 MHz | at least 15 dB | 19.5 dB | 18.5 dB (ff_3v3_0C) | met |
+| Loop phase margin at 0.05 / 0.5 / 5 mA | at least 45 deg | 66.1 / 62.1 / 57.5 deg | 52.8 deg (ss_2v2_70C, 5 mA) | met |
+| Loop phase margin at 0.1 / 0.2 / 0.3 mA (project row) | at least 45 deg | 59.1 / 56.5 / 57.5 deg | 54.3 deg (ff_3v3_0C, 0.2 mA) | met |
+| Driver loop phase margin at 0.05 / 0.5 / 5 mA (project row) | at least 45 deg | 69.5 / 60.2 / 48.7 deg | 48.7 deg (tt_2v8_27C, 5 mA) | met |
 | Ground current at 0.05 mA | at most 40 uA | 35.1 uA | (typical only) | met |
-| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.92 % (ss_2v2_70C, sample 28), 120 of 120 runs | met |
+| Output accuracy over line, load and 30 mismatch samples | at most 3 % | | 1.79 % (ss_2v2_0C, sample 7), 120 of 120 runs | met |
 | Dropout, 2.1 V against 2.5 V input at 5 mA | at most 20 mV | 0.04 mV | 0.06 mV (ss_2v2_70C) | met |
-| Start-up settling from a 10 us ramp | at most 50 us | 18.8 us | 30.5 us (ss_2v2_0C) | met |
+| Start-up settling from a 10 us ramp | at most 50 us | 18.8 us | 30.4 us (ss_2v2_0C) | met |
 | Start-up peak (project row) | at most 1.98 V | 1.80 V | 1.84 V (ff_3v3_0C) | met |
-| Release peak after the load step (project row) | at most 1.98 V | 1.944 V | 1.954 V (ss_2v2_70C) | met |
-| Mn turn-on from the start of the up edge (project row) | at most 60 ns | 49 ns | 57 ns (ss_2v2_70C) | met |
-| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 173.7 mV (ss_2v2_70C, sample 3), 20 runs | met |
-| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 56.4 / 59.0 / 60.1 deg | 53.3 deg (ff_3v3_0C, 1 mA) | met |
-| Ground current over 30 samples (project row) | at most 40 uA | | 37.9 uA (sample 24) | met |
-| SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.20 uA (ff_3v3_0C, 0.05 mA, sample 18), 360 runs | met |
+| Release peak after the load step (project row) | at most 1.98 V | 1.938 V | 1.950 V (ss_2v2_70C) | met |
+| Mn turn-on from the start of the up edge (project row) | at most 60 ns | 47 ns | 57 ns (ss_2v2_70C) | met |
+| Load step over 10 samples at tt and ss_2v2_70C (project row) | at most 180 mV | | 173.1 mV (ss_2v2_70C, sample 6), 20 runs | met |
+| Loop phase margin at 1 / 1.5 / 2 mA (project row) | at least 45 deg | 60.8 / 60.7 / 60.3 deg | 57.4 deg (ff_3v3_0C, 2 mA) | met |
+| Ground current over 30 samples (project row) | at most 40 uA | | 38.0 uA (sample 23) | met |
+| SRE and boost rest current, 0.05 / 0.5 / 5 mA, 30 samples (project row) | at most 1 uA | | 0.19 uA (ff_3v3_0C, 0.05 mA, sample 1), 360 runs | met |
 | Recovery to 1 % after the step (stretch) | at most 2 us | 9.3 us | 11.8 us | missed |
-| Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.1 dB | 18.2 dB | missed |
+| Supply rejection at 1 MHz (stretch) | at least 22 dB | 19.5 dB | 18.5 dB | missed |
 | Model against transistors | at most 20 % | | | no model yet |
 
 The two planted faults of signoff/pumreg.toml are caught: an open start-up kick fails startup,
@@ -77,7 +81,7 @@ In the load step the up-step boost Mun switches the gate down within about 20 ns
 and copies of its detector charge Mn's detector node, so Mn fires 43 to 57 ns after the start of
 the edge and adds its current while the gate slews. Mp does not fire on the release, which
 starts at 5 mA where the driver's class-A current is large; the release boost lifts ea_out
-instead. Without the SRE part the step is 324.5 mV at typical, against 145.9 mV with it. The
+instead. Without the SRE part the step is 270.5 mV at typical, against 141.0 mV with it. The
 thinnest figures are Mn's turn-on at ss_2v2_70C and the load step over mismatch there.
 
 ## Benches
@@ -108,11 +112,11 @@ A device that is not found stops the run.
 ![Load step with and without the SRE](doc/loadstep.png)
 
 doc/loadstep.png comes from `signoff sim signoff/pumreg.toml loadstep loadstep_nosre --corner
-tt_2v8_27C` at commit e5cff83 and scripts/plot_loadstep.py. On the up step Mun and Mn pull the
+tt_2v8_27C` at commit 0d14200 and scripts/plot_loadstep.py. On the up step Mun and Mn pull the
 gate below its 5 mA value within about 50 ns of the edge, the gate rings for a few tens of
-nanoseconds and settles, and the output stops near 1.67 V. The deepest point (145.9 mV down)
-comes later, in the slow sag while the EA's output settles. Without the SRE part the output
-falls to 1.48 V first. The release is almost the same with and without the SRE part, since Mp
+nanoseconds and settles, and the output stops near 1.67 V. The deepest point (141.0 mV down)
+comes about 1.5 us after the edge, in the slow sag while the EA's output settles. Without the
+SRE part the output falls to 1.53 V first. The release is almost the same with and without the SRE part, since Mp
 does not fire and the release boost is kept in both.
 
 ## Ports

@@ -30,7 +30,7 @@ The benches and the block that each one stands for:
 ## Results
 
 All figures come from the command of `make crossings`, run with -j 8 instead of -j 2 on the
-circuit, layout and benches of commit e25b769, with the EA and the driver extracted as in the
+circuit, layout and benches of commit 0d14200, with the EA and the driver extracted as in the
 whole sign-off:
 
 ```
@@ -39,18 +39,18 @@ signoff sim bench/crossings.toml function iq dropout startup stb driver_stb load
     --samples 0 -j 8 --out build/crossings
 ```
 
-It took 84 s. Every bench gave its figures. A figure in bold misses its row. The phase
-margins are the lowest over the loads of each row (0.05, 0.5 and 5 mA, and 1 to 2 mA for the
-main loop).
+It took 100 s. Every bench gave its figures. A figure in bold misses its row. The phase
+margins are the lowest over the loads of each row (0.05, 0.5 and 5 mA, and 0.1 to 0.3 mA and
+1 to 2 mA for the main loop).
 
 | Corner | function (%) | load step (mV) | release peak (V) | Mn on (ns) | startup (us) | startup peak (V) | stb, min (deg) | driver_stb, min (deg) | dropout (mV) | ground (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit | 3 | 180 | 1.98 | 60 | 50 | 1.98 | 45 | 45 | 20 | 40 |
-| ss_3v3_0C | 0.168 | 135.7 | 1.932 | 51 | 21.5 | 1.83 | 53.6 | 45.8 | 0.040 | 30.7 |
-| ff_2v2_70C | 0.025 | 155.2 | 1.955 | 49 | 20.0 | 1.80 | 46.2 | 52.6 | 0.054 | 42.6 |
-| ff_3v3_0C_rc_high | 0.185 | 129.1 | 1.911 | 49 | 21.9 | 1.80 | 53.1 | 46.6 | 0.028 | 31.9 |
-| ss_2v2_70C_rc_low | 0.025 | 172.4 | 1.972 | 49 | 19.5 | 1.80 | **39.5** | 51.6 | 0.082 | 42.0 |
-| ss_2v2_0C_rc_low | 0.018 | 145.1 | 1.945 | 47 | 21.0 | 1.80 | 46.7 | 52.6 | 0.050 | 37.2 |
+| ss_3v3_0C | 0.167 | 132.3 | 1.929 | 49 | 21.5 | 1.83 | 58.9 | 46.3 | 0.040 | 30.7 |
+| ff_2v2_70C | 0.025 | 151.7 | 1.942 | 47 | 20.0 | 1.80 | 47.9 | 53.0 | 0.053 | 42.6 |
+| ff_3v3_0C_rc_high | 0.185 | 129.7 | 1.904 | 49 | 22.0 | 1.80 | 57.6 | 47.0 | 0.028 | 31.9 |
+| ss_2v2_70C_rc_low | 0.025 | 163.1 | 1.963 | 47 | 19.4 | 1.80 | **40.9** | 52.1 | 0.082 | 42.0 |
+| ss_2v2_0C_rc_low | 0.018 | 136.0 | 1.936 | 45 | 20.9 | 1.80 | 48.7 | 53.0 | 0.049 | 37.2 |
 
 The ground-current row is specified at typical only; the figure is printed here to show the
 spread, and at 2.2 V and 70 C it is over 40 uA.
@@ -63,8 +63,8 @@ ss_2v2_70C_rc_low, 44.9 degrees of main-loop margin at ff_2v2_70C, and driver ma
 ## What the crossings show
 
 - With low MIM the minor loop's crossover moves up by about a third, and at 2.2 V, slow and
-  hot, the main loop's margin at 5 mA is 39.5 degrees. The load step there no longer rings
-  (172.4 mV). Three EA attempts are in the design notes ("Main-loop margin and ringing at
+  hot, the main loop's margin at 5 mA is 40.9 degrees. The load step there no longer rings
+  (163.1 mV). Three EA attempts are in the design notes ("Main-loop margin and ringing at
   ss_2v2_70C_rc_low"); none met the crossing without losing a sign-off row.
 - Every other figure meets its row at the five crossings, Mn's turn-on included.
 

@@ -19,8 +19,9 @@ PMOS cascode. A fall of vout pulls comp down, the NMOS cascode turns harder on a
 down with it, without waiting for the EA's 0.5 uA tail; a rise pushes fold_out up and the PMOS
 cascode lifts ea_out. fold_ref carries a 3.6 pF capacitor to vss so that both fold branches see
 the same capacitance at 10 kHz, and comp, fold_out and fold_ref each carry 1.8 pF behind
-11 kOhm to damp the current buffer. ea_out carries 7.2 pF to vin behind 6.4 kOhm, which damps
-the minor loop through Cc_n, the driver and the pass device. The fold current is about 2 uA a
+11 kOhm to damp the current buffer. ea_out carries 7.2 pF to vin behind a resistance that falls
+with the load (20.5 kOhm in parallel with a PMOS triode gated from the driver's sense diode),
+which damps the minor loop through Cc_n, the driver and the pass device. The fold current is about 2 uA a
 side, twice the first cut's, because the cascodes' gm sets the current buffer's pole.
 
 The driver adds two dv/dt paths on top of its current-detection SRE. The up-step boost (5.4 pF
@@ -388,7 +389,8 @@ unchanged, so the rest of that miss is the boost and not the loop.
 
 With Mn firing, the 9 pF release boost and the short da1 and da2 units in the driver, the
 crossing reads 39.5 degrees at 5 mA and a 172.4 mV load step without ringing (make crossings at
-e25b769). The margin stays open under crossings in signoff/pending.
+e25b769). With the load-tracking damping (below) it reads 40.9 degrees and 163.1 mV (make
+crossings at 0d14200). The margin stays open under crossings in signoff/pending.
 
 ### The up-step boost rang at ff_2v2_70C
 
@@ -581,6 +583,68 @@ at every corner (40.7 degrees at tt_2v8_27C). With the planted SRE fault, a scra
 driver fires neither Mn nor Mp at any sign-off corner and the up dips are 345 to 438 mV. Mp
 still never fires on the release, which starts at 5 mA where the driver's class-A current is
 large.
+
+### The loop margin dipped between 0.1 and 0.4 mA
+
+The locked margin row runs at 0.05, 0.5 and 5 mA and the project row at 1 to 2 mA, so no run
+had looked between 0.05 and 0.5 mA. There the margin fell to 43.0 degrees at tt_2v8_27C and
+41.0 degrees at ff_3v3_0C (0.2 mA), and to 40.9 degrees at ff_3v3_70C (0.25 mA). These are stb
+runs with the EA and the driver extracted at commit 64aa0ee, with the crossings of process,
+supply and temperature added as corners. The project row phase_margin_light_load now holds
+0.1, 0.2 and 0.3 mA at every sign-off corner.
+
+The crossover follows gm_pass: 0.49 MHz at 0.05 mA, 1.19 MHz at 0.2 mA and 2.0 MHz at 0.5 mA
+(tt). The ea_out damping, 7.2 pF behind a fixed 6.9 kOhm, has its zero near 3.2 MHz. That suits
+the 8 to 10 MHz crossover at 5 mA but gives little lead below 2 MHz. A larger resistor moves the
+zero down, but at 5 mA it raises the loop gain above the zero and the margin there falls. We
+swept stb on the schematic over eleven loads from 0.05 to 5 mA, at the four sign-off corners, the
+crossings ss_3v3_0C, ff_2v2_70C, ff_2v2_0C, ff_3v3_70C, tt_2v2_70C and tt_3v3_0C, and
+ss_2v2_70C_rc_low (scratch copies; a few schematic points landed on a false operating point and
+gave no figure, so they are left out):
+
+| Damping resistance | Worst, 0.1 to 0.3 mA | Worst at 5 mA | ss_2v2_70C_rc_low, 5 mA |
+|---|---|---|---|
+| 6.9 kOhm (l = 20 um), fixed, before | 42.0 deg | 51.5 deg | 46.2 deg |
+| 13.4 kOhm (l = 40 um), fixed | 54.7 deg | 35.8 deg | 30.1 deg |
+| 20.5 kOhm (l = 62 um), fixed | 63.1 deg | 22.7 deg | 17.5 deg |
+| 20.5 kOhm and a triode of w = 6 um | 58.3 deg | 48.5 deg | 41.5 deg |
+| 20.5 kOhm and a triode of w = 8 um | 57.1 deg | 50.8 deg | 44.7 deg |
+| 20.5 kOhm and a triode of w = 10 um (kept) | 55.8 deg | 51.4 deg | 46.3 deg |
+
+The triode is a PMOS (w = 10 um, l = 1 um) from damp to vin with its gate on psense, the
+driver's sense diode. damp carries no DC current, so the triode sits at zero drain voltage and
+its conductance follows the sense current: 8 uS at 0.05 mA, 22 uS at 0.2 mA, 59 uS at 1 mA and
+140 uS at 5 mA (tt, operating points of the stb deck). With the 20.5 kOhm that gives 17.5, 14.1,
+9.2 and 5.3 kOhm. A fixed resistor can't do both ends, and since damp sits at vin at DC, the
+triode changes no DC solution.
+
+In the whole sign-off at 0d14200 phase_margin_light_load reads 54.3 degrees at worst
+(ff_3v3_0C, 0.2 mA) and every row but the model's is met. With the EA redrawn and extracted
+(commit b5dfd58), the stb sweep above gives 54.2 degrees at worst
+from 0.1 to 0.3 mA (ff_2v2_0C, 0.2 mA), 47.9 degrees at worst over all loads (ff_2v2_70C, 5 mA,
+46.2 before) and 40.9 degrees at ss_2v2_70C_rc_low and 5 mA (39.5 before). At the four sign-off
+corners without mismatch the load step is 141.0 mV at typical (145.9 before) and 167.4 mV at
+ss_2v2_70C (163.4), and 173.1 mV at worst over the 10 samples of load_step_mismatch (173.7).
+The copy without SRE gains most, 270.5 mV at typical against 324.5 mV. There the damping
+capacitor sits behind about 17.5 kOhm instead of 6.9 kOhm when the up edge starts; we did not
+probe ea_out to show how much of the gain that accounts for. Release peaks are lower at every corner, the 1 MHz rejection is 18.5 dB at worst (18.2),
+recovery, start-up, dropout and ground current are the same to within 0.05 of their units, and
+the driver's own margin rose by up to 0.5 degrees.
+
+We also ran the cases that the sign-off does not, in scratch decks at tt_2v8_27C, ss_2v2_70C
+and ff_3v3_0C against edd12da: load steps of 0.05 to 0.5, 0.5 to 5, 0.05 to 1 and 1 to 4 mA
+with 100 ns edges, 0.05 to 5 mA with 10 us edges and 0 to 0.05 mA gave dips and overshoots
+within 1.7 mV of before or lower. A supply step across the range in 1 us, the output shorted
+through 1 Ohm at 1 mA and the bias knocked out for 2 us gave the same outputs within 13 mV as
+before, and they fail as before.
+
+The triode also made the iq operating point at ss_2v2_0C and 5 mA harder to find. In the whole
+sign-off at b5dfd58, Newton, gmin and source stepping failed there in 14 of 30 mismatch samples
+(6 of 30 on the old circuit, with other draws), and ngspice's transient fallback left samples
+11 and 27 at 1.53 and 1.65 V after the bench's 20 us settle, so sre_rest_current had no value.
+A nodeset on psense cured those two but left 12 samples on the fallback. iq now starts every run
+from the 0.05 mA operating point and ramps its load in 1 us, and all 360 runs converge and
+regulate.
 
 ### Error amplifier
 
