@@ -104,5 +104,6 @@ cw_fold_ref fold_ref vss 10f
 cw_fold_out fold_out vss 10f
 cw_mirror mirror vss 15f
 cw_comp_ref comp_ref vss 5f
+cw_psense psense vss 5f
 
 .ends pumreg_ea
