@@ -78,7 +78,7 @@ step. Both drawn cells pass DRC, LVS and their own rows alone (`make cells`), an
 signoff/pumreg_ea.toml, one unit of the EA's input pair drawn on the wrong gate, fails LVS.
 
 In the load step the up-step boost Mun switches the gate down within about 20 ns of the edge,
-and copies of its detector charge Mn's detector node, so Mn fires 43 to 57 ns after the start of
+and copies of its detector charge Mn's detector node, so Mn fires 41 to 57 ns after the start of
 the edge and adds its current while the gate slews. Mp does not fire on the release, which
 starts at 5 mA where the driver's class-A current is large; the release boost lifts ea_out
 instead. Without the SRE part the step is 270.5 mV at typical, against 141.0 mV with it. The
@@ -116,8 +116,8 @@ tt_2v8_27C` at commit 0d14200 and scripts/plot_loadstep.py. On the up step Mun a
 gate below its 5 mA value within about 50 ns of the edge, the gate rings for a few tens of
 nanoseconds and settles, and the output stops near 1.67 V. The deepest point (141.0 mV down)
 comes about 1.5 us after the edge, in the slow sag while the EA's output settles. Without the
-SRE part the output falls to 1.53 V first. The release is almost the same with and without the SRE part, since Mp
-does not fire and the release boost is kept in both.
+SRE part the output falls to 1.53 V first. The release is almost the same with and without the
+SRE part, since Mp does not fire and the release boost is kept in both.
 
 ## Ports
 

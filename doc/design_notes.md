@@ -21,8 +21,9 @@ cascode lifts ea_out. fold_ref carries a 3.6 pF capacitor to vss so that both fo
 the same capacitance at 10 kHz, and comp, fold_out and fold_ref each carry 1.8 pF behind
 11 kOhm to damp the current buffer. ea_out carries 7.2 pF to vin behind a resistance that falls
 with the load (20.5 kOhm in parallel with a PMOS triode gated from the driver's sense diode),
-which damps the minor loop through Cc_n, the driver and the pass device. The fold current is about 2 uA a
-side, twice the first cut's, because the cascodes' gm sets the current buffer's pole.
+which damps the minor loop through Cc_n, the driver and the pass device. The fold current is
+about 2 uA a side, twice the first cut's, because the cascodes' gm sets the current buffer's
+pole.
 
 The driver adds two dv/dt paths on top of its current-detection SRE. The up-step boost (5.4 pF
 from vout onto a PMOS diode, its copy compared with two bias units) switches Mun on while vout
