@@ -4,10 +4,10 @@ pumreg design review
 The first plan was checked against the specification case by case, by hand calculation, and
 its findings R1 to R12 were fixed in the plan before the first circuit. A second check of the
 plan gave S1 to S3, which we simulated once the blocks existed. The review of the first circuit
-gave C1 to C6, the review of the revised plan (class-AB loop) T1 to T6, and a later stb sweep
-of the drawn core L1. The status column says what has been run so far; "typical" means the
-tt_2v8_27C corner, and "the whole sign-off" is `signoff run signoff/pumreg.toml` with the EA and
-the driver extracted.
+gave C1 to C6, the review of the revised plan (class-AB loop) T1 to T6, a later stb sweep of
+the drawn core L1, and scratch decks of supply steps U1. The status column says what has been
+run so far; "typical" means the tt_2v8_27C corner, and "the whole sign-off" is `signoff run
+signoff/pumreg.toml` with the EA and the driver extracted.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,8 @@ the driver extracted.
      - blocks phase_margin
      - Damping resistance that falls with the load (T2).
      - phase_margin_light_load at 0.1, 0.2 and 0.3 mA. Met at 0d14200: 54.3 degrees at worst.
+   * - U1
+     - 1 us supply step across the range: vout far above 1.8 V at 0.05 mA, far below at 5 mA.
+     - no row bounds it
+     - None; the README says the supply must move slowly.
+     - Scratch decks at 0d14200 only.

@@ -1,12 +1,14 @@
 # pumreg
 
 pumreg is a 1.8 V, 5 mA low-dropout regulator hard block on SKY130 for the analog domain of an
-image sensor. It runs from 2.2 to 3.3 V and draws under 40 uA at 0.05 mA load. Between the error
-amplifier and the PMOS pass device sits a unity-gain current-mirror driver with current-detection
-slew-rate enhancement (SRE), after Lee, Mok and Leung, "Design of Low-Power Analog Drivers Based
-on Slew-Rate Enhancement Circuits for CMOS Low-Dropout Regulators" (IEEE TCAS-II, 2005),
-Section III. Its drive devices Mp and Mn are off at rest and move the gate at hundreds of
-microamperes while the driver's input pair is out of balance.
+image sensor. It runs from 2.2 to 3.3 V and draws under 40 uA at 0.05 mA load. The supply must
+move slowly. A step across the range in 1 us fails: the output rises far above 1.8 V at 0.05 mA
+load and dips far below it at 5 mA. Between the error amplifier and the PMOS pass device sits a
+unity-gain current-mirror driver with current-detection slew-rate enhancement (SRE), after Lee,
+Mok and Leung, "Design of Low-Power Analog Drivers Based on Slew-Rate Enhancement Circuits for
+CMOS Low-Dropout Regulators" (IEEE TCAS-II, 2005), Section III. Its drive devices Mp and Mn are
+off at rest and fire while the driver's input pair is out of balance. In a load step the gate is
+moved mainly by the up-step boost Mun and the release boost.
 
 ```
  vref (1.2 V)                                                        vin (2.2 to 3.3 V)
@@ -77,12 +79,14 @@ and the SRE with its sense paths cut (in the schematic and the drawing alike) fa
 step. Both drawn cells pass DRC, LVS and their own rows alone (`make cells`), and the fault of
 signoff/pumreg_ea.toml, one unit of the EA's input pair drawn on the wrong gate, fails LVS.
 
-In the load step the up-step boost Mun switches the gate down within about 20 ns of the edge,
-and copies of its detector charge Mn's detector node, so Mn fires 41 to 57 ns after the start of
-the edge and adds its current while the gate slews. Mp does not fire on the release, which
-starts at 5 mA where the driver's class-A current is large; the release boost lifts ea_out
-instead. Without the SRE part the step is 270.5 mV at typical, against 141.0 mV with it. The
-thinnest figures are Mn's turn-on at ss_2v2_70C and the load step over mismatch there.
+In the load step the up-step boost Mun switches the gate down within about 20 ns of the edge and
+carries the up step. Copies of its detector charge Mn's detector node, so Mn fires 41 to 57 ns
+after the start of the edge, for a short time while the gate slews. Mp does not fire on the
+release, which starts at 5 mA where the driver's class-A current is large; the release boost
+lifts ea_out instead. The copy without SRE (spice/generated/pumreg_nosre.spice) removes Mp, Mn,
+their sensing and the up-step boost, and keeps the release boost. With that copy the step is
+270.5 mV at typical, against 141.0 mV with the SRE part. The thinnest figures are Mn's turn-on
+at ss_2v2_70C and the load step over mismatch there.
 
 ## Benches
 
@@ -112,12 +116,12 @@ A device that is not found stops the run.
 ![Load step with and without the SRE](doc/loadstep.png)
 
 doc/loadstep.png comes from `signoff sim signoff/pumreg.toml loadstep loadstep_nosre --corner
-tt_2v8_27C` at commit 0d14200 and scripts/plot_loadstep.py. On the up step Mun and Mn pull the
-gate below its 5 mA value within about 50 ns of the edge, the gate rings for a few tens of
-nanoseconds and settles, and the output stops near 1.67 V. The deepest point (141.0 mV down)
-comes about 1.5 us after the edge, in the slow sag while the EA's output settles. Without the
-SRE part the output falls to 1.53 V first. The release is almost the same with and without the
-SRE part, since Mp does not fire and the release boost is kept in both.
+tt_2v8_27C` at commit 0d14200 and scripts/plot_loadstep.py. On the up step Mun pulls the gate
+below its 5 mA value within about 50 ns of the edge, with Mn firing briefly beside it. The gate
+rings for a few tens of nanoseconds and settles, and the output stops near 1.67 V. The deepest
+point (141.0 mV down) comes about 1.5 us after the edge, in the slow sag while the EA's output
+settles. Without the SRE part the output falls to 1.53 V first. The release is almost the same
+with and without the SRE part, since Mp does not fire and the release boost is kept in both.
 
 ## Ports
 
